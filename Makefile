@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile -- build, main run and tests of the Nevtal oscillator
+# ==============================================================================
+
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL      := rtl/nevtal_cal.sv
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all rtl sim test pytest rtl-test signoff clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic for d_cosim and its Icarus testbench
+# ------------------------------------------------------------------------------
+rtl: build/rtl/nevtal_cal.vvp build/rtl/tb_nevtal_cal.vvp
+
+build/rtl/nevtal_cal.vvp: rtl/nevtal_cal_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/tb_nevtal_cal.vvp: rtl/tb_nevtal_cal.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+rtl-test: build/rtl/tb_nevtal_cal.vvp
+	vvp -n $<
+
+# ------------------------------------------------------------------------------
+# Main job: the whole circuit and the search at the typical corner
+# ------------------------------------------------------------------------------
+sim: rtl
+	signoff sim signoff/nevtal.toml system --corner tt
+	signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: pytest rtl-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

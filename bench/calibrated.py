@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# calibrated.py -- successive-approximation search on the transistor circuit
+# ==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nevtal import measure
+
+FREQ = 25e6
+ESR = 50.0
+WINDOW_CYCLES = 10
+SETTLE = 10e-6
+RAMP = 24e-6
+STEP = 1.6e-9
+ATTEMPTS = 3
+
+# XOUT peak-to-peak per mA of drive, a first guess that each run refines
+VPP_PER_MA = 0.6
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def circuit(code, root, header, netlist, vdd, vddd):
+    bits = "\n".join(
+        f"VB{k} b{k}s 0 {vddd * ((code >> k) & 1):.4f}\nRB{k} b{k}s b{k} 1k"
+        for k in range(5))
+    return f"""\
+.include {header}
+.include {netlist}
+.include {root}/design/nevtal.sp
+
+* supplies and bench bias
+VDDA  vdda 0 {vdd}
+VDDD  vddd 0 {vddd}
+IBIAS vdda ibias 10u
+
+* code pins through the logic's output resistance
+{bits}
+
+* IP, pads, crystal shunt capacitance and loads
+XDUT  vdda vddd 0 ibias xin xout b0 b1 b2 b3 b4 amp_lo amp_hi clk nevtal
+CPADI xin  0 1p
+CPADO xout 0 1p
+C0    xin xout 3p
+CCLK  clk 0 0.2p
+CLO   amp_lo 0 5f
+CHI   amp_hi 0 5f
+"""
+
+
+def transient_deck(code, drive_start, drive_stop, data, env):
+    stop = SETTLE + RAMP
+    return f"""\
+calibrated: code {code}, drive {drive_start * 1e3:.3f} to {drive_stop * 1e3:.3f} mA
+{circuit(code, **env)}
+* motional arm replaced by a 25 MHz current, soft start, hold, ramp down
+.param ia={drive_start} ib={drive_stop}
+BDRV xout nd I = (ia + (ib-ia)*min(max((time-{SETTLE})/{RAMP},0),1))
++ * min(time/1u,1) * cos(2*pi*{FREQ}*time)
+VIS  nd xin 0
+
+.control
+set num_threads=1
+save xin xout amp_lo amp_hi i(vis) i(vdda) i(vddd)
+tran {STEP} {stop} 0 {STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(xin) v(xout) v(amp_lo) v(amp_hi) i(vis) i(vdda) i(vddd)
+.endc
+.end
+"""
+
+
+def noise_deck(code, data, env):
+    return f"""\
+calibrated: noise at code {code}, motional arm removed
+{circuit(code, **env)}
+IINJ xout xin dc 0 ac 1
+.options sparse
+
+.control
+set num_threads=1
+save xout xdut.xbuf.in xdut.xbuf.stage1
+ac lin 1 {FREQ} {FREQ}
+let gain_in = mag(v(xdut.xbuf.in) / v(xout))
+let gain_stage = mag(v(xdut.xbuf.stage1) / v(xout))
+echo "gain_in = $&gain_in"
+echo "gain_stage = $&gain_stage"
+noise v(xdut.xbuf.stage1) iinj lin 801 4.9e6 45.1e6
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {data} onoise_spectrum
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def simulate(text, name, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()
+              or "timestep too small" in line]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed: {detail}")
+    return log
+
+
+def sweep(code, drive_start, drive_stop, env, workdir, vddd):
+    name = f"code{code:02d}_{drive_start * 1e6:.0f}"
+    data = workdir / f"{name}.dat"
+    simulate(transient_deck(code, drive_start, drive_stop, data.name, env),
+             name, workdir)
+    wave = measure.read_wrdata(data, ["v(xin)", "v(xout)", "v(amp_lo)",
+                                      "v(amp_hi)", "i(vis)", "i(vdda)",
+                                      "i(vddd)"])
+    t = wave["time"]
+    period = 1.0 / FREQ
+    starts = np.arange(SETTLE, SETTLE + RAMP - WINDOW_CYCLES * period,
+                       WINDOW_CYCLES * period)
+    rows = []
+    for start in starts:
+        stop = start + WINDOW_CYCLES * period
+        v = measure.fundamental(t, wave["v(xin)"] - wave["v(xout)"], FREQ,
+                                start, stop)
+        i = measure.fundamental(t, wave["i(vis)"], FREQ, start, stop)
+        middle = 0.5 * (start + stop)
+        inside = (t >= start) & (t <= stop)
+        rows.append((
+            middle,
+            measure.negative_resistance(v, i),
+            measure.peak_to_peak(t, wave["v(xout)"], start, stop),
+            float(np.interp(middle, t, wave["v(amp_lo)"]) > 0.5 * vddd),
+            float(np.interp(middle, t, wave["v(amp_hi)"]) > 0.5 * vddd),
+            -float(np.mean(wave["i(vdda)"][inside])),
+            -float(np.mean(wave["i(vddd)"][inside])),
+            abs(i),
+        ))
+    return np.array(rows)
+
+
+def trip(rows, column):
+    """XOUT peak-to-peak where a flag falls on the down ramp, or None."""
+    flag = rows[:, column]
+    falls = np.nonzero((flag[:-1] > 0.5) & (flag[1:] < 0.5))[0]
+    if falls.size == 0:
+        return None
+    k = falls[0]
+    return 0.5 * (rows[k, 2] + rows[k + 1, 2])
+
+
+def steady_state(code, guess_pp, env, workdir, vddd):
+    """Amplitude where the fundamental's negative resistance equals the ESR.
+
+    Every window of every attempt at this code is pooled and sorted by
+    amplitude, so a crossing that falls between two attempts is still found.
+    """
+    global VPP_PER_MA
+    low, high = 0.85 * guess_pp, 1.2 * guess_pp
+    pooled = []
+    for _ in range(ATTEMPTS):
+        rows = sweep(code, high / VPP_PER_MA * 1e-3, low / VPP_PER_MA * 1e-3,
+                     env, workdir, vddd)
+        pooled.append(rows)
+        table = np.concatenate(pooled)
+        table = table[np.argsort(table[:, 2])]
+        rneg = table[:, 1]
+        if np.all(rneg >= ESR):
+            low, high = 0.9 * high, 1.6 * high
+            continue
+        if np.all(rneg < ESR):
+            low, high = 0.6 * low, 1.1 * low
+            continue
+
+        # largest amplitude still above the ESR, and its neighbour above it
+        k = np.nonzero(rneg >= ESR)[0][-1]
+        if k == len(table) - 1:
+            low, high = 0.9 * high, 1.6 * high
+            continue
+        share = (rneg[k] - ESR) / (rneg[k] - rneg[k + 1])
+        point = table[k] + share * (table[k + 1] - table[k])
+        nearest = table[k] if share < 0.5 else table[k + 1]
+        VPP_PER_MA = point[2] / (point[7] * 1e3)
+        return {
+            "code": code,
+            "xout_pp": float(point[2]),
+            "amp_lo": bool(nearest[3] > 0.5),
+            "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
+            "lo_trip": trip(rows, 3),
+            "hi_trip": trip(rows, 4),
+        }
+    raise BenchError(f"code {code}: no steady state found within "
+                     f"{ATTEMPTS} drive windows")
+
+
+# ------------------------------------------------------------------------------
+# Search, power and noise
+# ------------------------------------------------------------------------------
+
+def main():
+    root = Path.cwd()
+    workdir = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    vddd = float(setting("SIGNOFF_VDDD"))
+    env = {"root": root, "header": setting("SIGNOFF_HEADER"),
+           "netlist": setting("SIGNOFF_NETLIST"), "vdd": vdd, "vddd": vddd}
+    diagnostics = not os.environ.get("SIGNOFF_SEED")
+
+    results = {}
+    result = 31
+    last_code, last_pp = 15, 0.75
+    for bit in range(4, -1, -1):
+        trial = result & ~(1 << bit)
+        if trial == 0:
+            continue
+        state = steady_state(trial, last_pp * (trial / last_code) ** 0.5, env,
+                             workdir, vddd)
+        results[trial] = state
+        last_code, last_pp = trial, state["xout_pp"]
+        print(f"trial_{bit} = {trial}")
+        print(f"trial_{bit}_xout_pp = {state['xout_pp']:.4f}")
+        if state["amp_lo"]:
+            result = trial
+
+    if result not in results:
+        results[result] = steady_state(result, last_pp * (result / last_code) ** 0.5,
+                                       env, workdir, vddd)
+    frozen = results[result]
+
+    if diagnostics:
+        for neighbour, label in ((result - 1, "below"), (result + 1, "above")):
+            if 1 <= neighbour <= 31:
+                if neighbour not in results:
+                    results[neighbour] = steady_state(
+                        neighbour, frozen["xout_pp"] * (neighbour / result) ** 0.5,
+                        env, workdir, vddd)
+                print(f"xout_pp_code_{label} = "
+                      f"{results[neighbour]['xout_pp']:.4f}")
+
+    for key, name in (("lo_trip", "amp_lo_trip_pp"), ("hi_trip", "amp_hi_trip_pp")):
+        found = [s[key] for s in results.values() if s[key] is not None]
+        if found:
+            print(f"{name} = {found[0]:.4f}")
+
+    simulate(noise_deck(result, "noise.dat", env), "noise", workdir)
+    log = (workdir / "noise.log").read_text()
+    gain = None
+    for line in log.splitlines():
+        if line.startswith("gain_stage ="):
+            gain = float(line.split("=")[1])
+    if gain is None:
+        raise BenchError("noise: no gain from XOUT to the buffer's first stage")
+    spectrum = measure.read_wrdata(workdir / "noise.dat", ["onoise_spectrum"])
+    slope = measure.sine_slope(0.5, FREQ) * gain
+    jitter = measure.jitter_rms(spectrum["time"], spectrum["onoise_spectrum"],
+                                slope)
+
+    print(f"code = {result}")
+    print(f"xout_pp = {frozen['xout_pp']:.4f}")
+    print(f"power_mw = {frozen['power_mw']:.4f}")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as error:
+        print(f"calibrated: {error}", file=sys.stderr)
+        sys.exit(1)

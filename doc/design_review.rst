@@ -1,0 +1,123 @@
+.. ============================================================================
+.. design_review.rst -- findings against the plan and how each is covered
+.. ============================================================================
+
+Design review
+=============
+
+The plan was reviewed by hand before any circuit was drawn. Findings 1 to 10
+come from the first review of the architecture (Design review of the
+architecture, sections 1 to 10). Cases R2-1 to R2-3 come from a second review
+of the plan and the specification, also by reading. Each row gives the failing
+case, its severity, the fix taken and the test or run that covers it. A
+figure quoted here names the run that made it; every such run is on the
+schematic at the typical corner unless stated.
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Full-code negative resistance falls to about 250 ohm at ss_hot once
+       wcs capacitors, gate-drain capacitance and output conductance are
+       counted.
+     - high
+     - Stack sized for 4.8 mS at ss_hot (400/0.45 um NMOS, 800/0.4 um PMOS at
+       155 uA). The negres deck prints gm, the output conductance and the
+       bypass impedance over 1/gm of the PMOS.
+     - negative_resistance row at every corner (negres deck). Schematic only:
+       the extracted row waits for the core layout.
+   * - 2
+     - Frozen code near 7, so one step moves the amplitude by 14 to 19 %.
+     - high
+     - Stack near weak inversion at 155 uA full code, 1.25 uA DAC units.
+     - amplitude row at every corner; the calibrated bench prints the
+       amplitude one code either side of the frozen code.
+   * - 3
+     - Decisions taken before the envelope settles; with a 1.8 ms envelope
+       the search freezes low.
+     - medium
+     - Bit-weighted waits (2800 to 1300 cycles) in the logic. The watchdog of
+       case R2-1 raises a code frozen below the window.
+     - Icarus testbench cases with 0.61 ms and 1.8 ms envelopes (rtl bench).
+       The 1.8 ms cases freeze one code low and are raised by the watchdog
+       after the 15 ms limit; they are listed as misses, not hidden. The
+       model row and the model runs at 15, 25 and 50 ohm are not built yet.
+   * - 4
+     - The whole-circuit run cannot fail, because a ringing crystal passes
+       the function and clock rows with a dead core.
+     - medium
+     - The system run starts just above the window, ends after the first
+       decision and prints growth_pct from the motional current envelope.
+     - Project row core_sustains (growth_pct at least 0.1 %) on the system
+       bench. A run with the core's mirror disconnected is not built yet.
+   * - 5
+     - Core bias too slow at ss_cold when the bypass is charged by the
+       current source alone.
+     - medium
+     - The charge time is 60 pF times 2.2 V over 155 uA, about 0.9 us, not
+       milliseconds, so no start-up leg was added. The self-bias of XIN
+       (1 Mohm and 17 pF) sets the settling instead.
+     - startup_core row at every corner (startup deck).
+   * - 6
+     - VDDD before VDDA hangs the calibration.
+     - medium
+     - Comparator outputs are pulled low on VDDD while VDDA is absent; START
+       blanks AMP_LO for 512 cycles and keeps waiting after FAIL.
+     - Icarus cases with AMP_LO stuck low then late, and high in the
+       blanking; the startup deck prints amp_lo_unpowered_v with VDDA held
+       off for 50 us after VDDD.
+   * - 7
+     - Comparator offset at XOUT larger than budgeted.
+     - medium
+     - Detector gain above 0.7 (1 pF coupling), matched followers and input
+       pairs.
+     - amplitude_mismatch row (8 samples at every corner). The recorded
+       mismatch search at ss_cold and ff_cold is not run yet.
+   * - 8
+     - The search bench outgrows the CI budget.
+     - medium
+     - One transient per trial code with a ramped drive; windows guessed from
+       the previous trial; neighbour codes skipped in mismatch samples.
+     - CPU time table in doc/cpu_time.rst.
+   * - 9
+     - Crystal drive above 100 uW during the search.
+     - low
+     - Stated in the datasheet.
+     - Model bench peak drive power: not built yet.
+   * - 10
+     - Upper threshold above the window at 3.63 V.
+     - low
+     - Upper tap at 0.82 Vpp at 3.3 V.
+     - System bench prints in_window; calibrated bench prints both trip
+       amplitudes; detector deck prints them at every corner.
+   * - R2-1
+     - A low-ESR crystal (16.5 ohm) freezes at code 3 below the window with
+       VALID high.
+     - high
+     - Watchdog in FROZEN: AMP_LO low for 8000 cycles drops VALID and raises
+       the code by one.
+     - Icarus watchdog case (rtl bench). The model run at low ESR is not
+       built yet.
+   * - R2-2
+     - A reversed CODE bus in the top level, or a core with no bias, passes
+       every row.
+     - high
+     - design/nevtal.sp holds all analog wiring and is instantiated by the
+       negres, calibrated, startup and system benches; the code pins are
+       driven by name.
+     - core_sustains row on the system bench. A planted reversed bus is not
+       built yet.
+   * - R2-3
+     - A held reset runs the crystal at full code above its drive level.
+     - medium
+     - RESET outputs code 15 and START loads 31.
+     - Icarus reset case (CODE 15 in reset). The model run with reset held is
+       not built yet and is listed as pending.

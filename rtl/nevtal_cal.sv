@@ -1,0 +1,186 @@
+// =============================================================================
+// nevtal_cal.sv -- amplitude calibration of the Nevtal oscillator
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module nevtal_cal (
+    input  logic       CAL_CLK,
+    input  logic       RST_N,
+    input  logic       WAIT_SHORT,
+    input  logic       AMP_LO,
+    input  logic       AMP_HI,
+    output logic [4:0] CODE,
+    output logic       VALID,
+    output logic       FAIL,
+    output logic       IN_WINDOW
+);
+
+    // -------------------------------------------------------------------------
+    // Timing, in CAL_CLK cycles
+    // -------------------------------------------------------------------------
+
+    localparam int COUNT_WIDTH = 14;
+
+    localparam logic [COUNT_WIDTH-1:0] BLANK_CYCLES    = 14'd512;
+    localparam logic [COUNT_WIDTH-1:0] TIMEOUT_CYCLES  = 14'd8192;
+    localparam logic [COUNT_WIDTH-1:0] WATCHDOG_CYCLES = 14'd8000;
+    localparam logic [COUNT_WIDTH-1:0] SHORT_CYCLES    = 14'd16;
+
+    // Half code in reset, so a held reset cannot overdrive the crystal
+    localparam logic [4:0] RESET_CODE = 5'd15;
+    localparam logic [4:0] FULL_CODE  = 5'd31;
+
+    localparam logic [1:0] RESET   = 2'd0;
+    localparam logic [1:0] START  = 2'd1;
+    localparam logic [1:0] SEARCH = 2'd2;
+    localparam logic [1:0] FROZEN = 2'd3;
+
+    // -------------------------------------------------------------------------
+    // Reset release and synchronisers
+    // -------------------------------------------------------------------------
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge CAL_CLK or negedge RST_N) begin
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    logic [1:0] amp_lo_sync;
+    logic [1:0] amp_hi_sync;
+    logic       amp_lo;
+    logic       amp_hi;
+
+    always_ff @(posedge CAL_CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            amp_lo_sync <= 2'b00;
+            amp_hi_sync <= 2'b00;
+        end else begin
+            amp_lo_sync <= {amp_lo_sync[0], AMP_LO};
+            amp_hi_sync <= {amp_hi_sync[0], AMP_HI};
+        end
+    end
+
+    assign amp_lo = amp_lo_sync[1];
+    assign amp_hi = amp_hi_sync[1];
+
+    // -------------------------------------------------------------------------
+    // Wait lengths
+    // -------------------------------------------------------------------------
+
+    logic [COUNT_WIDTH-1:0] blank_end;
+    logic [COUNT_WIDTH-1:0] timeout_end;
+    logic [COUNT_WIDTH-1:0] watchdog_end;
+    logic [COUNT_WIDTH-1:0] bit_end;
+    logic [COUNT_WIDTH-1:0] bit_cycles;
+    logic [2:0]             bit_index;
+
+    always_comb begin
+        case (bit_index)
+            3'd4:    bit_cycles = 14'd2800;
+            3'd3:    bit_cycles = 14'd2500;
+            3'd2:    bit_cycles = 14'd2100;
+            3'd1:    bit_cycles = 14'd1700;
+            default: bit_cycles = 14'd1300;
+        endcase
+    end
+
+    // Each end value is the count on the last cycle of its wait
+    assign blank_end    = (WAIT_SHORT ? SHORT_CYCLES : BLANK_CYCLES)    - 14'd1;
+    assign timeout_end  = (WAIT_SHORT ? SHORT_CYCLES : TIMEOUT_CYCLES)  - 14'd1;
+    assign watchdog_end = (WAIT_SHORT ? SHORT_CYCLES : WATCHDOG_CYCLES) - 14'd1;
+    assign bit_end      = (WAIT_SHORT ? SHORT_CYCLES : bit_cycles)      - 14'd1;
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    logic [1:0]             state;
+    logic [COUNT_WIDTH-1:0] count;
+    logic [4:0]             code;
+    logic                   valid;
+    logic                   fail;
+    logic [4:0]             decided;
+
+    // Trial bit set again when the amplitude flag is low
+    assign decided = amp_lo ? code : code | (5'd1 << bit_index);
+
+    always_ff @(posedge CAL_CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            state     <= RESET;
+            count     <= '0;
+            code      <= RESET_CODE;
+            bit_index <= 3'd4;
+            valid     <= 1'b0;
+            fail      <= 1'b0;
+        end else begin
+            case (state)
+                RESET: begin
+                    state <= START;
+                    count <= '0;
+                    code  <= FULL_CODE;
+                end
+
+                // START keeps waiting after the timeout, so a late VDDA
+                // still calibrates
+                START: begin
+                    if (count >= blank_end && amp_lo) begin
+                        state     <= SEARCH;
+                        count     <= '0;
+                        code      <= FULL_CODE & ~5'b10000;
+                        bit_index <= 3'd4;
+                        fail      <= 1'b0;
+                    end else if (count >= timeout_end) begin
+                        fail <= 1'b1;
+                    end else begin
+                        count <= count + 14'd1;
+                    end
+                end
+
+                SEARCH: begin
+                    if (count >= bit_end) begin
+                        count <= '0;
+                        if (bit_index == 3'd0) begin
+                            state <= FROZEN;
+                            code  <= decided;
+                            valid <= 1'b1;
+                        end else begin
+                            code      <= decided & ~(5'd1 << (bit_index - 3'd1));
+                            bit_index <= bit_index - 3'd1;
+                        end
+                    end else begin
+                        count <= count + 14'd1;
+                    end
+                end
+
+                // Watchdog for a code frozen below the window
+                FROZEN: begin
+                    if (amp_lo) begin
+                        count <= '0;
+                        valid <= 1'b1;
+                    end else if (count >= watchdog_end) begin
+                        count <= '0;
+                        valid <= 1'b0;
+                        if (code != FULL_CODE) code <= code + 5'd1;
+                    end else begin
+                        count <= count + 14'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+
+    assign CODE      = code;
+    assign VALID     = valid;
+    assign FAIL      = fail;
+    assign IN_WINDOW = amp_lo & ~amp_hi;
+
+endmodule

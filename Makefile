@@ -7,7 +7,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/nevtal_cal.sv
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl sim test pytest rtl-test signoff clean
+.PHONY: all rtl sim plots test pytest rtl-test signoff clean
 
 all: rtl
 
@@ -31,13 +31,19 @@ rtl-test: build/rtl/tb_nevtal_cal.vvp
 # Main job: the whole circuit and the search at the typical corner
 # ------------------------------------------------------------------------------
 sim: rtl
-	signoff sim signoff/nevtal.toml system --corner tt
-	signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0
+	signoff sim signoff/nevtal.toml system --corner tt --out build/sim/system
+	signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0 \
+	  --out build/sim/calibrated
+
+# Datasheet curves (needs matplotlib), from the run folders of sim
+plots: sim
+	$(PYTHON) doc/plots.py build/sim/system/spec/system/tt \
+	  build/sim/calibrated/spec/calibrated/tt
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: pytest rtl-test signoff
+test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

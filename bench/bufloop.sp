@@ -4,26 +4,33 @@ bufloop -- loop gain of the self-biased buffer input stage
 * ==============================================================================
 
 .param fclk  = 25e6
-.param rcore = 10k
-.param vcore = 0.65
-.param side  = 98.3
-.param cpad  = 1p
+.param code  = 12
 
 * ------------------------------------------------------------------------------
-* Supply and XOUT node, no drive
+* Core as the XOUT termination, no drive
+* ------------------------------------------------------------------------------
+* The core runs at the typical frozen code from a bench current in place of
+* the DAC (1.25 uA a unit into the 1 to 4 mirror), with its load capacitors,
+* pads and C0.
+VDDA  vdda 0    {vdd}
+IDACB idac 0    {code*1.25u}
+XCORE vdda 0 XIN XOUT idac xo_core
+XLOAD XIN XOUT 0 xo_cload
+CPADI XIN  0    1p
+CPADO XOUT 0    1p
+C0    XIN  XOUT 3p
+
+* ------------------------------------------------------------------------------
+* Buffer supply
 * ------------------------------------------------------------------------------
 VD    vsup 0    {vddd}
 RD    vsup VDDD 1
 
-XCX   XOUT 0    cap_cmim w={side*1u} l={side*1u}
-CPAD  XOUT 0    {cpad}
-RCORE XOUT xdc  {rcore}
-VCORE xdc  0    {vcore}
-
 * ------------------------------------------------------------------------------
 * Buffer and rated load
 * ------------------------------------------------------------------------------
-XBUF  VDDD 0 XOUT CLK clkbuf
+VXB   XOUT BUFIN 0
+XBUF  VDDD 0 BUFIN CLK clkbuf
 CL    CLK  0 0.2p
 
 * ------------------------------------------------------------------------------
@@ -41,17 +48,14 @@ IXO   0 XOUT        DC 0 AC 0
 * Parameters handed to the control block
 * ------------------------------------------------------------------------------
 VPF   pfreq 0 {fclk}
-VPC   pcap  0 {(cap_carea*side*side + 40e-18*4*side)*1e12 + cpad*1e12}
 
-.save v(XBUF.in) v(XBUF.stage1) v(XOUT) v(pfreq) v(pcap)
+.save v(XBUF.in) v(XBUF.stage1) v(XOUT) v(pfreq) i(VXB)
 
 .control
 set num_threads=1
 op
 let fclk = v(pfreq)
-let cpf  = v(pcap)
 set fclk = $&fclk
-set cpf  = $&cpf
 
 ac dec 40 10 10g
 let z11 = v(XBUF.in)
@@ -105,9 +109,7 @@ print gm1_ms
 alter IOUT acmag = 0
 alter IXO  acmag = 1
 ac lin 1 $fclk $fclk
-let yx = 1/v(XOUT)
-let cx = imag(yx)/(2*pi*frequency)
-let cbuf_ff = 1e15*cx - 1e3*$cpf
+let cbuf_ff = 1e15*imag(i(VXB)/v(XOUT))/(2*pi*frequency)
 let xin_gain = mag(v(XBUF.in)/v(XOUT))
 print cbuf_ff xin_gain
 .endc

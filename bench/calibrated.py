@@ -15,8 +15,9 @@ from nevtal import measure
 FREQ = 25e6
 ESR = 50.0
 WINDOW_CYCLES = 10
-SETTLE = 10e-6
-RAMP = 24e-6
+SETTLE = 8e-6
+RAMP = 12e-6
+SOFT = 4e-6
 STEP = 1.6e-9
 ATTEMPTS = 3
 
@@ -72,10 +73,12 @@ def transient_deck(code, drive_start, drive_stop, data, env):
     return f"""\
 calibrated: code {code}, drive {drive_start * 1e3:.3f} to {drive_stop * 1e3:.3f} mA
 {circuit(code, **env)}
-* motional arm replaced by a 25 MHz current, soft start, hold, ramp down
+* motional arm replaced by a 25 MHz current, soft start, hold, ramp up
+* The drive ramps up because the peak detector follows a rising amplitude at
+* once but a falling one only at its droop rate, which would hold AMP_LO high.
 .param ia={drive_start} ib={drive_stop}
 BDRV xout nd I = (ia + (ib-ia)*min(max((time-{SETTLE})/{RAMP},0),1))
-+ * min(time/1u,1) * cos(2*pi*{FREQ}*time)
++ * min(time/{SOFT},1) * cos(2*pi*{FREQ}*time)
 VIS  nd xin 0
 
 .control
@@ -97,9 +100,9 @@ calibrated: noise at code {code}, motional arm removed
 IINJ xout xin dc 0 ac 1
 .options sparse
 
+* no save list: under one, ngspice keeps no noise vectors
 .control
 set num_threads=1
-save xout xdut.xbuf.in xdut.xbuf.stage1
 ac lin 1 {FREQ} {FREQ}
 let gain_in = mag(v(xdut.xbuf.in) / v(xout))
 let gain_stage = mag(v(xdut.xbuf.stage1) / v(xout))
@@ -169,12 +172,12 @@ def sweep(code, drive_start, drive_stop, env, workdir, vddd):
 
 
 def trip(rows, column):
-    """XOUT peak-to-peak where a flag falls on the down ramp, or None."""
+    """XOUT peak-to-peak where a flag rises on the up ramp, or None."""
     flag = rows[:, column]
-    falls = np.nonzero((flag[:-1] > 0.5) & (flag[1:] < 0.5))[0]
-    if falls.size == 0:
+    rises = np.nonzero((flag[:-1] < 0.5) & (flag[1:] > 0.5))[0]
+    if rises.size == 0:
         return None
-    k = falls[0]
+    k = rises[0]
     return 0.5 * (rows[k, 2] + rows[k + 1, 2])
 
 
@@ -188,7 +191,7 @@ def steady_state(code, guess_pp, env, workdir, vddd):
     low, high = 0.85 * guess_pp, 1.2 * guess_pp
     pooled = []
     for _ in range(ATTEMPTS):
-        rows = sweep(code, high / VPP_PER_MA * 1e-3, low / VPP_PER_MA * 1e-3,
+        rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
                      env, workdir, vddd)
         pooled.append(rows)
         table = np.concatenate(pooled)
@@ -215,6 +218,7 @@ def steady_state(code, guess_pp, env, workdir, vddd):
             "xout_pp": float(point[2]),
             "amp_lo": bool(nearest[3] > 0.5),
             "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
+            "drive_uw": float(point[7] ** 2 * ESR / 2 * 1e6),
             "lo_trip": trip(rows, 3),
             "hi_trip": trip(rows, 4),
         }
@@ -284,6 +288,9 @@ def main():
     jitter = measure.jitter_rms(spectrum["time"], spectrum["onoise_spectrum"],
                                 slope)
 
+    # RESET holds code 15, so its steady state is the drive while reset is held
+    print(f"drive_reset_uw = {results[15]['drive_uw']:.2f}")
+    print(f"drive_uw = {frozen['drive_uw']:.2f}")
     print(f"code = {result}")
     print(f"xout_pp = {frozen['xout_pp']:.4f}")
     print(f"power_mw = {frozen['power_mw']:.4f}")

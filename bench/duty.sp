@@ -5,37 +5,34 @@ duty -- clock buffer duty cycle from a Norton XOUT drive
 
 .param xout_pp = 0.5
 .param fclk    = 25e6
-.param rcore   = 10k
-.param vcore   = 0.65
+.param code    = 12
 
 * ------------------------------------------------------------------------------
-* Drive amplitude from the XOUT admittance
+* Core as the XOUT source
 * ------------------------------------------------------------------------------
-* The load capacitor follows the kit's corner area density (cap_carea) plus
-* its fixed sidewall term, so XOUT stays at xout_pp at every corner. cbuf is
-* the buffer's own load on XOUT, taken from the AC analysis of the loop bench.
-.param side  = 98.3
-.param cload = {cap_carea*side*side + 40e-18*4*side}
-.param cpad  = 1p
-.param cbuf  = 0.55p
-.param omega = {2*3.14159265*fclk}
-.param ydc   = {1/rcore}
-.param yac   = {omega*(cload + cpad + cbuf)}
-.param iamp  = {0.5*xout_pp*sqrt(ydc*ydc + yac*yac)}
+* The core runs at the typical frozen code from a bench current in place of
+* the DAC (1.25 uA a unit into the 1 to 4 mirror). With its load capacitors,
+* pads and C0 it sets the DC level and output impedance that the buffer sees.
+VDDA  vdda 0    {vdd}
+IDACB idac 0    {code*1.25u}
+XCORE vdda 0 XIN XOUT idac xo_core
+XLOAD XIN XOUT 0 xo_cload
+CPADI XIN  0    1p
+CPADO XOUT 0    1p
+C0    XIN  XOUT 3p
+
+* The motional current is replaced by a Norton drive into XOUT, whose
+* amplitude the control block sets from the small-signal impedance there.
+* Sine phase 0, so the operating point sees no drive.
+ICORE 0    XOUT DC 0 AC 1 SIN(0 1u {fclk})
+VPP   ppar 0    {xout_pp}
+VPF   pfreq 0   {fclk}
 
 * ------------------------------------------------------------------------------
-* Supply and XOUT node
+* Buffer supply
 * ------------------------------------------------------------------------------
 VD    vsup 0    {vddd}
 RD    vsup VDDD 1
-
-XCX   XOUT 0    cap_cmim w={side*1u} l={side*1u}
-CPAD  XOUT 0    {cpad}
-RCORE XOUT xdc  {rcore}
-VCORE xdc  0    {vcore}
-* Sine phase 0, so the operating point sees no drive. The DC step that the
-* start leaves on XOUT dies out with rcore*cload, about 0.16 us.
-ICORE 0    XOUT SIN(0 {iamp} {fclk})
 
 * ------------------------------------------------------------------------------
 * Buffer and rated load
@@ -43,10 +40,18 @@ ICORE 0    XOUT SIN(0 {iamp} {fclk})
 XBUF  VDDD 0 XOUT CLK clkbuf
 CL    CLK  0 0.2p
 
-.save v(CLK) v(XOUT) v(vsup) i(VD)
+.save v(CLK) v(XOUT) v(vsup) i(VD) v(ppar) v(pfreq)
 
 .control
 set num_threads=1
+op
+let xpp  = v(ppar)
+let fclk = v(pfreq)
+set xpp  = $&xpp
+set fclk = $&fclk
+ac lin 1 $fclk $fclk
+let iamp = 0.5*$xpp/mag(v(XOUT))
+alter @icore[sin] = [ 0 $&iamp $fclk ]
 * 8 us covers about ten time constants of the input self-bias
 tran 20p 9u 0 20p
 

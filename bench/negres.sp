@@ -43,7 +43,7 @@ IVP   0 xdut.xcore.vp dc 0 ac 0
 
 .control
 set num_threads=1
-save xin xout xdut.xcore.vp xdut.idac xdut.vbn
+save xin xout vddd vdda#branch xdut.xcore.vp xdut.idac xdut.vbn
 op
 let gm_p = @n.xdut.xcore.xmp.nsg13_hv_pmos[gm]
 let gm_sum = gm_p + @n.xdut.xcore.xmn.nsg13_hv_nmos[gm]
@@ -52,6 +52,8 @@ let gm_ms = gm_sum * 1000
 let gout_ms = gds_stack * 1000
 let gm_over_gds = gm_sum / gds_stack
 set gmp = $&gm_p
+let logic_high = v(vddd)
+set logic_high = $&logic_high
 echo "gm_ms = $&gm_ms"
 echo "gout_ms = $&gout_ms"
 echo "gm_over_gds = $&gm_over_gds"
@@ -68,5 +70,42 @@ alter @ivp[acmag] = 1
 ac lin 1 25e6 25e6
 let bypass_ratio = mag(v(xdut.xcore.vp)) * $gmp
 echo "bypass_over_inv_gmp = $&bypass_ratio"
+
+* DAC steps at the major carries, from the analog supply current
+alter @ivp[acmag] = 0
+foreach c 0 1 3 4 7 8 15 16
+  let bit0 = {$c} - 2*floor({$c}/2)
+  let bit1 = floor({$c}/2) - 2*floor({$c}/4)
+  let bit2 = floor({$c}/4) - 2*floor({$c}/8)
+  let bit3 = floor({$c}/8) - 2*floor({$c}/16)
+  let bit4 = floor({$c}/16)
+  let level = bit0 * $logic_high
+  alter @vb0[dc] = $&level
+  let level = bit1 * $logic_high
+  alter @vb1[dc] = $&level
+  let level = bit2 * $logic_high
+  alter @vb2[dc] = $&level
+  let level = bit3 * $logic_high
+  alter @vb3[dc] = $&level
+  let level = bit4 * $logic_high
+  alter @vb4[dc] = $&level
+  op
+  let supply = -i(vdda)
+  set supply_$c = $&supply
+end
+let lsb = $supply_1 - $supply_0
+let step_min = $supply_4 - $supply_3
+let step = $supply_8 - $supply_7
+if step < step_min
+  let step_min = step
+end
+let step = $supply_16 - $supply_15
+if step < step_min
+  let step_min = step
+end
+let lsb_ua = lsb * 1e6
+let min_step_lsb = step_min / lsb
+echo "dac_lsb_ua = $&lsb_ua"
+echo "dac_min_step_lsb = $&min_step_lsb"
 .endc
 .end

@@ -64,7 +64,7 @@ The findings are listed below.
      - medium
      - The charge time is 60 pF times 2.2 V over 155 uA, about 0.9 us, not
        milliseconds, so no start-up leg was added. The self-bias of XIN
-       (1 Mohm and 17 pF) sets the settling instead.
+       (200 kohm and about 17 pF, 3.4 us) sets the settling instead.
      - startup_core row at every corner (startup deck).
    * - 6
      - VDDD before VDDA hangs the calibration.
@@ -113,11 +113,15 @@ The findings are listed below.
      - design/nevtal.sp holds all analog wiring and is instantiated by the
        negres, calibrated, startup and system benches; the code pins are
        driven by name.
-     - core_sustains row on the system bench. A planted reversed bus is not
-       built yet.
+     - core_sustains row on the system bench. Project row dac_monotonic on
+       the negres deck, which steps the code through the top level; the
+       planted fault code_bus_reversed swaps the code pins there and must
+       fail that row.
    * - R2-3
      - A held reset runs the crystal at full code above its drive level.
      - medium
      - RESET outputs code 15 and START loads 31.
-     - Icarus reset case (CODE 15 in reset). The model run with reset held is
-       not built yet and is listed as pending.
+     - Icarus reset case (CODE 15 in reset). Project row reset_drive holds
+       the steady crystal drive at code 15 (calibrated bench, transistors) to
+       100 uW. The model run with reset held is not built yet and is listed
+       as pending.

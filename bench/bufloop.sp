@@ -101,9 +101,9 @@ end
 * ------------------------------------------------------------------------------
 * Stage transconductance and XOUT load at the clock frequency
 * ------------------------------------------------------------------------------
-let gm_ms = 0
-meas ac gm_ms find gmf at=$fclk
-let gm1_ms = 1e3*gm_ms
+let gm_s = 0
+meas ac gm_s find gmf at=$fclk
+let gm1_ms = 1e3*gm_s
 print gm1_ms
 
 alter IOUT acmag = 0

@@ -19,7 +19,7 @@ SETTLE = 8e-6
 RAMP = 12e-6
 SOFT = 4e-6
 STEP = 1.6e-9
-ATTEMPTS = 3
+ATTEMPTS = 4
 
 # XOUT peak-to-peak per mA of drive, a first guess that each run refines
 VPP_PER_MA = 0.6
@@ -168,17 +168,17 @@ def sweep(code, drive_start, drive_stop, env, workdir, vddd):
             -float(np.mean(wave["i(vddd)"][inside])),
             abs(i),
         ))
-    return np.array(rows)
+    # The XOUT bias shifts as the drive comes on and steps the detector
+    # through its coupling capacitor, so AMP_LO can be high for a few
+    # microseconds at the start of the ramp. Windows up to its last fall are
+    # not used.
+    rows = np.array(rows)
+    return np.column_stack([rows, measure.settled(rows[:, 3] > 0.5)])
 
 
 def trip(rows, column):
     """XOUT peak-to-peak where a flag rises on the up ramp, or None."""
-    flag = rows[:, column]
-    rises = np.nonzero((flag[:-1] < 0.5) & (flag[1:] > 0.5))[0]
-    if rises.size == 0:
-        return None
-    k = rises[0]
-    return 0.5 * (rows[k, 2] + rows[k + 1, 2])
+    return measure.rise_level(rows[:, 2], rows[:, column] > 0.5)
 
 
 def steady_state(code, guess_pp, env, workdir, vddd):
@@ -186,9 +186,11 @@ def steady_state(code, guess_pp, env, workdir, vddd):
 
     Every window of every attempt at this code is pooled and sorted by
     amplitude, so a crossing that falls between two attempts is still found.
+    A crossing whose AMP_LO is undecided gets one more sweep that starts
+    below it.
     """
     global VPP_PER_MA
-    low, high = 0.85 * guess_pp, 1.2 * guess_pp
+    low, high = 0.8 * guess_pp, 1.3 * guess_pp
     pooled = []
     for _ in range(ATTEMPTS):
         rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
@@ -211,19 +213,42 @@ def steady_state(code, guess_pp, env, workdir, vddd):
             continue
         share = (rneg[k] - ESR) / (rneg[k] - rneg[k + 1])
         point = table[k] + share * (table[k + 1] - table[k])
-        nearest = table[k] if share < 0.5 else table[k + 1]
         VPP_PER_MA = point[2] / (point[7] * 1e3)
+        amp_lo = measure.flag_state(table[:, 2], table[:, 3] > 0.5,
+                                    table[:, 8] > 0.5, point[2])
+        if amp_lo is None:
+            low, high = 0.8 * point[2], 1.1 * point[2]
+            continue
         return {
             "code": code,
             "xout_pp": float(point[2]),
-            "amp_lo": bool(nearest[3] > 0.5),
+            "amp_lo": amp_lo,
             "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
             "drive_uw": float(point[7] ** 2 * ESR / 2 * 1e6),
             "lo_trip": trip(rows, 3),
             "hi_trip": trip(rows, 4),
         }
-    raise BenchError(f"code {code}: no steady state found within "
-                     f"{ATTEMPTS} drive windows")
+    raise BenchError(f"code {code}: no steady state with a settled AMP_LO "
+                     f"within {ATTEMPTS} drive windows")
+
+
+def guess(results, code):
+    """XOUT peak-to-peak expected at a code, from the last two codes run.
+
+    The amplitude goes roughly as a power of the code, between 0.5 and 1.5
+    over the corners, so the power is taken from the last two codes run.
+    """
+    runs = sorted(results.values(), key=lambda state: state["order"])
+    if not runs:
+        return 0.75 * (code / 15)
+    last = runs[-1]
+    power = 0.8
+    if len(runs) >= 2:
+        before = runs[-2]
+        power = (np.log(last["xout_pp"] / before["xout_pp"])
+                 / np.log(last["code"] / before["code"]))
+        power = float(np.clip(power, 0.5, 1.5))
+    return last["xout_pp"] * (code / last["code"]) ** power
 
 
 # ------------------------------------------------------------------------------
@@ -240,33 +265,33 @@ def main():
     diagnostics = not os.environ.get("SIGNOFF_SEED")
 
     results = {}
+
+    def run(code):
+        state = steady_state(code, guess(results, code), env, workdir, vddd)
+        state["order"] = len(results)
+        results[code] = state
+        return state
+
     result = 31
-    last_code, last_pp = 15, 0.75
     for bit in range(4, -1, -1):
         trial = result & ~(1 << bit)
         if trial == 0:
             continue
-        state = steady_state(trial, last_pp * (trial / last_code) ** 0.5, env,
-                             workdir, vddd)
-        results[trial] = state
-        last_code, last_pp = trial, state["xout_pp"]
+        state = run(trial)
         print(f"trial_{bit} = {trial}")
         print(f"trial_{bit}_xout_pp = {state['xout_pp']:.4f}")
         if state["amp_lo"]:
             result = trial
 
     if result not in results:
-        results[result] = steady_state(result, last_pp * (result / last_code) ** 0.5,
-                                       env, workdir, vddd)
+        run(result)
     frozen = results[result]
 
     if diagnostics:
         for neighbour, label in ((result - 1, "below"), (result + 1, "above")):
             if 1 <= neighbour <= 31:
                 if neighbour not in results:
-                    results[neighbour] = steady_state(
-                        neighbour, frozen["xout_pp"] * (neighbour / result) ** 0.5,
-                        env, workdir, vddd)
+                    run(neighbour)
                 print(f"xout_pp_code_{label} = "
                       f"{results[neighbour]['xout_pp']:.4f}")
 

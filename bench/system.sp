@@ -56,7 +56,7 @@ RC4 l4 c4 500
 .control
 set num_threads=1
 save v.xxtal.vpre#branch xout clk amp_lo amp_hi in_window valid fail c0 c1 c2 c3 c4
-tran 0.5n 42u 0 0.5n
+tran 0.5n 37u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata system.dat v.xxtal.vpre#branch v(xout) v(clk) v(amp_lo) v(amp_hi) v(in_window) v(valid) v(fail) v(c0) v(c1) v(c2) v(c3) v(c4)

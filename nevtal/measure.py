@@ -282,3 +282,61 @@ def jitter_rms(freq_hz, noise_v_per_rthz, slope_v_per_s, carrier_hz=25e6,
 def sine_slope(vpp, freq):
     """Slope of a sine at its zero crossing, in V/s."""
     return math.pi * _positive(freq, "freq") * _positive(vpp, "vpp")
+
+
+# ------------------------------------------------------------------------------
+# Comparator flags on a rising amplitude ramp
+# ------------------------------------------------------------------------------
+
+def _flag_series(amplitude, flag):
+    if amplitude is None or flag is None:
+        raise ValueError("amplitude or flag array is missing")
+    amplitude = np.asarray(amplitude, dtype=float)
+    flag = np.asarray(flag)
+    if amplitude.ndim != 1 or flag.ndim != 1 or amplitude.size == 0:
+        raise ValueError("amplitude and flag must be non-empty one-dimensional arrays")
+    if amplitude.size != flag.size:
+        raise ValueError(f"{amplitude.size} amplitudes but {flag.size} flags")
+    if not np.all(np.isfinite(amplitude)):
+        raise ValueError("NaN or inf in the amplitudes")
+    if flag.dtype != bool:
+        raise ValueError("flags must be booleans")
+    return amplitude, flag
+
+
+def settled(flag):
+    """Windows after the flag's last fall, for windows in time order on a
+    rising amplitude, where a true flag never falls."""
+    _, flag = _flag_series(np.zeros(np.size(flag)), flag)
+    falls = np.nonzero(flag[:-1] & ~flag[1:])[0]
+    keep = np.ones(flag.size, dtype=bool)
+    if falls.size:
+        keep[:falls[-1] + 1] = False
+    return keep
+
+
+def rise_level(amplitude, flag):
+    """Amplitude at the flag's last rise after it settled, or None."""
+    amplitude, flag = _flag_series(amplitude, flag)
+    keep = settled(flag)
+    amplitude, flag = amplitude[keep], flag[keep]
+    rises = np.nonzero(~flag[:-1] & flag[1:])[0]
+    if rises.size == 0:
+        return None
+    k = rises[-1]
+    return float(0.5 * (amplitude[k] + amplitude[k + 1]))
+
+
+def flag_state(amplitude, flag, keep, level):
+    """A flag that rises with the amplitude, read at one amplitude from its
+    settled windows: True, False, or None where they disagree or say nothing."""
+    amplitude, flag = _flag_series(amplitude, flag)
+    _, keep = _flag_series(amplitude, keep)
+    level = float(level)
+    if not math.isfinite(level):
+        raise ValueError("amplitude level must be finite")
+    high = np.any(keep & flag & (amplitude <= level))
+    low = np.any(keep & ~flag & (amplitude >= level))
+    if high == low:
+        return None
+    return bool(high)

@@ -265,3 +265,50 @@ def test_jitter_garbled():
     noise[7] = np.nan
     with pytest.raises(ValueError):
         measure.jitter_rms(freq, noise, 39e6)
+
+
+# ------------------------------------------------------------------------------
+# Flags on a rising ramp
+# ------------------------------------------------------------------------------
+
+RAMP = np.linspace(0.40, 0.80, 9)
+GLITCH = np.array([1, 1, 0, 0, 0, 1, 1, 1, 1], dtype=bool)
+
+
+def test_settled_drops_start_glitch():
+    keep = measure.settled(GLITCH)
+    assert keep.tolist() == [False, False, True, True, True, True, True, True, True]
+    assert measure.settled(np.ones(4, dtype=bool)).all()
+
+
+def test_rise_level_after_glitch():
+    assert measure.rise_level(RAMP, GLITCH) == pytest.approx(0.625)
+    assert measure.rise_level(RAMP, np.zeros(9, dtype=bool)) is None
+    assert measure.rise_level(RAMP, np.ones(9, dtype=bool)) is None
+
+
+@pytest.mark.parametrize("level, expected", [(0.45, False), (0.52, False),
+                                             (0.60, False), (0.66, True)])
+def test_flag_state_both_sides(level, expected):
+    keep = measure.settled(GLITCH)
+    assert measure.flag_state(RAMP, GLITCH, keep, level) is expected
+
+
+def test_flag_state_undecided():
+    # Only high windows above the level say nothing about it
+    flag = np.array([0, 0, 0, 0, 0, 1, 1, 1, 1], dtype=bool)
+    keep = np.array([0, 0, 0, 0, 0, 1, 1, 1, 1], dtype=bool)
+    assert measure.flag_state(RAMP, flag, keep, 0.50) is None
+
+
+def test_flag_garbled():
+    with pytest.raises(ValueError):
+        measure.rise_level(RAMP[:-1], GLITCH)
+    with pytest.raises(ValueError):
+        measure.rise_level(RAMP, GLITCH.astype(float))
+    with pytest.raises(ValueError):
+        measure.flag_state(RAMP, GLITCH, None, 0.5)
+    ramp = RAMP.copy()
+    ramp[3] = np.nan
+    with pytest.raises(ValueError):
+        measure.rise_level(ramp, GLITCH)

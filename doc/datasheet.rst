@@ -133,35 +133,164 @@ are over the 15 ms power-up time and are listed as open.
 6. Characteristics
 ------------------
 
-The figures below were produced by `signoff sim signoff/nevtal.toml BENCH
---corner CORNER` on the schematic, one run per bench and corner (the calibrated
-bench with ``--samples 0``). The crystal drive is the motional current's power
-in 50 ohm at the steady amplitude.
+The figures below were produced by ``signoff sim signoff/nevtal.toml BENCH
+--corner CORNER`` on the schematic, one run per bench and corner, without
+mismatch (the calibrated and duty benches with ``--samples 0``). The system
+runs end after the first decision of the search, with WAIT_SHORT high. The
+crystal drive is the motional current's power in 50 ohm at the steady
+amplitude.
 
-============================== ======== ======== ======== ======== =========== ==========
-Figure                         tt       ss_hot   ss_cold  ff_cold  Limit       Bench
-============================== ======== ======== ======== ======== =========== ==========
-Negative resistance, full code 392 ohm  302 ohm  396 ohm  477 ohm  >= 250 ohm  negres
-Frozen code                    12       13       12       11                   calibrated
-XOUT amplitude, frozen code    0.729 V  0.680 V  0.709 V  0.745 V  0.5-0.9 Vpp calibrated
-XOUT amplitude, code below     0.690 V  0.643 V  0.649 V  0.713 V              calibrated
-XOUT amplitude, code above     0.761 V  0.717 V  0.762 V  0.772 V              calibrated
-AMP_LO trip at XOUT            0.703 V  0.699 V  0.669 V  0.724 V              calibrated
-AMP_HI trip at XOUT            0.831 V  0.807 V  0.790 V  0.857 V              calibrated
-Power, both rails              0.433 mW 0.366 mW 0.305 mW 0.513 mW <= 2 mW     calibrated
-Jitter, .noise estimate        0.699 ps 0.726 ps 0.544 ps 0.669 ps <= 1 ps     calibrated
-Crystal drive, frozen code     35.3 uW  35.6 uW  37.9 uW  32.4 uW  <= 100 uW   calibrated
-Crystal drive, reset (code 15) 44.8 uW  42.5 uW  53.5 uW  44.1 uW  <= 100 uW   calibrated
-Duty cycle at 0.5 Vpp          51.39 %  DUTY_SS_HOT_05 DUTY_SS_COLD_05 DUTY_FF_COLD_05 45-55 %     duty
-Duty cycle at 0.9 Vpp          50.03 %  DUTY_SS_HOT_09 DUTY_SS_COLD_09 DUTY_FF_COLD_09 45-55 %     duty
-Buffer loop phase margin       119.1    118.0    116.4    120.3    >= 60 deg   bufloop
-Core bias settling             8.38 us  9.16 us  11.43 us 7.31 us  <= 1000 us  startup
-Buffer input settling          9.12 us  9.36 us  10.87 us 8.93 us  <= 20 us    startup
-DAC smallest carry step        0.970    0.970    0.971    0.968    >= 0.5 LSB  negres
-Code steps, whole circuit      2        2        SYS_SS_COLD SYS_FF_COLD >= 1        system
-Clock, whole circuit           24.991   24.991   SYS_SS_COLD_F SYS_FF_COLD_F 24.9-25.1 MHz system
-Envelope growth at full code   SYS_TT_G 3.71 %   SYS_SS_COLD_G SYS_FF_COLD_G >= 0.1 %    system
-============================== ======== ======== ======== ======== =========== ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 14 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+     - Bench
+   * - Negative resistance, full code
+     - 392 ohm
+     - 302 ohm
+     - 396 ohm
+     - 477 ohm
+     - >= 250 ohm
+     - negres
+   * - Frozen code
+     - 12
+     - 13
+     - 12
+     - 11
+     -
+     - calibrated
+   * - XOUT amplitude, frozen code
+     - 0.729 Vpp
+     - 0.680 Vpp
+     - 0.709 Vpp
+     - 0.745 Vpp
+     - 0.5 to 0.9 Vpp
+     - calibrated
+   * - XOUT amplitude, code below
+     - 0.690 Vpp
+     - 0.643 Vpp
+     - 0.649 Vpp
+     - 0.713 Vpp
+     -
+     - calibrated
+   * - XOUT amplitude, code above
+     - 0.761 Vpp
+     - 0.717 Vpp
+     - 0.762 Vpp
+     - 0.772 Vpp
+     -
+     - calibrated
+   * - AMP_LO trip at XOUT
+     - 0.703 Vpp
+     - 0.699 Vpp
+     - 0.669 Vpp
+     - 0.724 Vpp
+     -
+     - calibrated
+   * - AMP_HI trip at XOUT
+     - 0.831 Vpp
+     - 0.807 Vpp
+     - 0.790 Vpp
+     - 0.857 Vpp
+     -
+     - calibrated
+   * - Power, both rails, frozen code
+     - 0.433 mW
+     - 0.366 mW
+     - 0.305 mW
+     - 0.513 mW
+     - <= 2 mW at tt
+     - calibrated
+   * - Jitter, .noise estimate
+     - 0.699 ps
+     - 0.726 ps
+     - 0.544 ps
+     - 0.669 ps
+     - <= 1 ps
+     - calibrated
+   * - Crystal drive, frozen code
+     - 35.3 uW
+     - 35.6 uW
+     - 37.9 uW
+     - 32.4 uW
+     - <= 100 uW
+     - calibrated
+   * - Crystal drive, held in reset (code 15)
+     - 44.8 uW
+     - 42.5 uW
+     - 53.5 uW
+     - 44.1 uW
+     - <= 100 uW
+     - calibrated
+   * - Duty cycle, XOUT 0.5 Vpp
+     - 51.40 %
+     - 50.65 %
+     - 50.35 %
+     - 52.63 %
+     - 45 to 55 %
+     - duty
+   * - Duty cycle, XOUT 0.9 Vpp
+     - 50.02 %
+     - 49.85 %
+     - 49.93 %
+     - 50.53 %
+     - 45 to 55 %
+     - duty
+   * - Buffer loop phase margin
+     - 119.1 deg
+     - 118.0 deg
+     - 116.4 deg
+     - 120.3 deg
+     - >= 60 deg
+     - bufloop
+   * - Core bias settling
+     - 8.38 us
+     - 9.16 us
+     - 11.43 us
+     - 7.31 us
+     - <= 1000 us
+     - startup
+   * - Buffer input settling
+     - 9.12 us
+     - 9.36 us
+     - 10.87 us
+     - 8.93 us
+     - <= 20 us
+     - startup
+   * - DAC smallest step at a major carry
+     - 0.970 LSB
+     - 0.970 LSB
+     - 0.971 LSB
+     - 0.968 LSB
+     - >= 0.5 LSB
+     - negres
+   * - Code steps, whole circuit
+     - 2
+     - 2
+     - 2
+     - 2
+     - >= 1
+     - system
+   * - Clock, whole circuit
+     - 24.991 MHz
+     - 24.991 MHz
+     - 24.991 MHz
+     - 24.992 MHz
+     - 24.9 to 25.1 MHz
+     - system
+   * - Envelope growth at full code
+     - 4.34 %
+     - 3.71 %
+     - 4.09 %
+     - 4.38 %
+     - >= 0.1 %
+     - system
 
 The jitter is an estimate from .noise, not a transient figure. The bench holds
 the core at the frozen code's bias with the motional arm removed and C0 kept,
@@ -169,7 +298,16 @@ integrates the noise at the buffer's first stage over 25 MHz plus and minus
 12 kHz to 20 MHz, counts half of it as phase and divides by the slope of a
 0.5 Vpp sine carried to that node.
 
-MISMATCH_PARAGRAPH
+Mismatch was run at tt only, with fixed seeds, as the specification's
+mismatch rows ask. Over 8 samples of the search (``signoff sim
+signoff/nevtal.toml calibrated --corner tt``, schematic), the frozen code was
+11 or 12 and the XOUT amplitude 0.691 to 0.733 Vpp; power 0.412 to 0.437 mW,
+jitter 0.692 to 0.700 ps, crystal drive 32.2 to 35.9 uW at the frozen code
+and 44.7 to 45.6 uW in reset, AMP_LO trip 0.679 to 0.704 Vpp and AMP_HI trip
+0.818 to 0.842 Vpp at XOUT. Over 10 samples of the buffer at 0.5 Vpp
+(``signoff sim signoff/nevtal.toml duty --corner tt``, schematic), the duty
+cycle was 51.17 to 51.83 %. The search with mismatch at ss_cold and ff_cold
+has not been run.
 
 7. Curves
 ---------

@@ -79,8 +79,9 @@ The findings are listed below.
      - medium
      - Detector gain above 0.7 (1 pF coupling), matched followers and input
        pairs.
-     - amplitude_mismatch row (8 samples at every corner). The recorded
-       mismatch search at ss_cold and ff_cold is not run yet.
+     - amplitude_mismatch row (8 fixed-seed samples at tt, where signoff
+       runs mismatch). The recorded mismatch search at ss_cold and ff_cold
+       is not run yet.
    * - 8
      - The search bench outgrows the CI budget.
      - medium

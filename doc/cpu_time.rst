@@ -1,0 +1,115 @@
+.. ============================================================================
+.. cpu_time.rst -- CPU time of each bench against the CI budget
+.. ============================================================================
+
+CPU time of the benches
+=======================
+
+The architecture (section 7) budgets one whole CI run at 250 CPU minutes,
+within 45 minutes on 8 cores. Its largest shares are the search (12 runs of
+at most 8 minutes each) and the whole circuit (4 runs of at most 8 minutes
+each); the model's share is unused, since the model is not built yet.
+
+Each figure below is the user CPU time that ``/usr/bin/time`` reported for
+one ``signoff sim signoff/nevtal.toml BENCH --corner CORNER -j 1`` (the
+calibrated and duty benches with ``--samples 0``), on the schematic. The
+machine has 8 cores, and most runs shared it with three to seven other
+simulations, as they do in CI; the load column says how many ran at once.
+CPU time on this machine grows with the load: the same run of the whole
+circuit at ff_cold took 643 s among seven others and 439 s alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - Bench
+     - Corner
+     - CPU (s)
+     - Load
+     - Note
+   * - negres
+     - tt / ss_hot
+     - 6.0 / 3.8
+     - 5
+     - .ac and the DAC sweep
+   * - bufloop
+     - tt / ss_hot
+     - 1.7 / 2.1
+     - 5
+     -
+   * - startup
+     - tt / ss_hot
+     - 8.3 / 8.2
+     - 5
+     -
+   * - rtl
+     - none
+     - 7.5
+     - 5
+     - Icarus testbench, no corners
+   * - duty, 2 points
+     - tt / ss_hot / ss_cold / ff_cold
+     - 65 / 81 / 65 / 65
+     - 3
+     - 100 ps steps; 308 s at tt with 20 ps steps
+   * - duty, 10 mismatch samples and the nominal run
+     - tt
+     - 414
+     - 5
+     - 100 ps steps; 2042 s with 20 ps steps
+   * - calibrated
+     - tt
+     - 453
+     - 5
+     - the search, both neighbour codes, power and .noise
+   * - calibrated
+     - ss_hot
+     - 574
+     - 5
+     - 13 is frozen, so one more code is run than at tt
+   * - calibrated, 8 mismatch samples and the nominal run
+     - tt
+     - 3849
+     - 8
+     - 428 s a run; the mismatch samples skip the neighbour codes
+   * - system
+     - tt
+     - 525
+     - 5
+     - 37 us of the whole circuit with d_cosim
+   * - system
+     - ss_hot / ss_cold / ff_cold
+     - 465 / 544 / 643
+     - 8
+     - the three ran together with the mismatch search
+
+The duty bench took 20 ps steps over its 9 us run, 450,000 points for each
+amplitude. With steps of at most 100 ps the duty cycle moved by 0.04 % at
+most: 51.40 % and 50.02 % at tt against 51.39 % and 50.03 %, and 52.63 % and
+50.53 % at ff_cold against 52.59 % and 50.52 %, in a fifth of the CPU time,
+so the bench now uses 100 ps.
+
+The whole-circuit run spends 86 % of its time loading the matrix (ngspice's
+``rusage`` over the first 8 us at ff_cold: 98.7 s of 114.8 s), that is,
+evaluating the PSP transistors, with 3.4 Newton iterations a time point. The
+KLU solver left that unchanged (111 s against 113 s), trtol=10 too; reltol at
+2e-3 saved 8 % by loosening every figure, and 1 ns steps moved the clock to
+24.962 MHz for 18 %. Neither was taken. The run was cut from 42 us to 37 us,
+which still covers the first decision at 35.5 us.
+
+Estimate of one CI run, from the figures above (the corners not timed here
+taken as the slowest timed corner of the same bench):
+
+- search: 4 nominal runs (about 2,000 s) and 8 mismatch samples (about
+  3,400 s), about 90 CPU minutes against the 96 of its share;
+- whole circuit: 4 runs, about 2,200 s or 36 CPU minutes against the 32 of
+  its share when the machine is full; alone, the slowest run (ff_cold) takes
+  439 s, within its 8 minutes, but with seven other simulations beside it
+  the runs at ss_cold and ff_cold take 9 and 11 minutes;
+- duty: 4 corners of 2 points and 10 samples, about 12 CPU minutes;
+- negres, bufloop, startup, rtl and the planted faults, about 3 CPU
+  minutes.
+
+That is about 140 CPU minutes, within the 250 budgeted; on 8 cores the run
+is bounded by its longest simulations, about 10 minutes each, and by the
+total over 8, about 18 minutes, within the 45.

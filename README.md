@@ -22,9 +22,27 @@ The block diagram shows the signal path and the supplies.
 
 The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C). Every figure comes from the schematic: no block is drawn yet, so no figure is from an extracted layout. Each names the `signoff sim` run that made it.
 
-RESULTS_TABLE
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| Negative resistance at 25 MHz, full code | 392 ohm | at least 250 ohm | `signoff sim signoff/nevtal.toml negres --corner tt` |
+| DAC smallest step at a major carry | 0.970 LSB | at least 0.5 LSB (project row) | same |
+| Frozen code | 12 | | `signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0` |
+| XOUT amplitude at the frozen code | 0.729 Vpp | 0.5 to 0.9 Vpp | same |
+| Power, both rails | 0.433 mW | at most 2 mW (stretch 1 mW) | same |
+| Jitter, 12 kHz to 20 MHz, .noise estimate | 0.699 ps | at most 1 ps | same |
+| Crystal drive held in reset (code 15) | 44.8 uW | at most 100 uW (project row) | same |
+| XOUT amplitude, 8 mismatch samples | 0.691 to 0.733 Vpp | 0.5 to 0.9 Vpp | `signoff sim signoff/nevtal.toml calibrated --corner tt` |
+| Duty cycle at XOUT 0.5 and 0.9 Vpp | 51.40 and 50.02 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt --samples 0` |
+| Duty cycle at 0.5 Vpp, 10 mismatch samples | 51.17 to 51.83 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt` |
+| Buffer loop phase margin | 119.1 deg | at least 60 deg | `signoff sim signoff/nevtal.toml bufloop --corner tt` |
+| Buffer input settling after VDDD | 9.12 us | at most 20 us | `signoff sim signoff/nevtal.toml startup --corner tt` |
+| Core bias settling after VDDA, full code | 8.38 us | at most 1000 us | same |
+| Code steps, whole circuit with the logic | 2 | at least 1 | `signoff sim signoff/nevtal.toml system --corner tt` |
+| Clock, whole circuit | 24.991 MHz | 24.9 to 25.1 MHz | same |
+| Envelope growth at full code | 4.34 % | above 0.1 % (project row) | same |
+| Logic testbench failures and unknown outputs | 0 and 0 | 0 | `signoff sim signoff/nevtal.toml rtl` |
 
-The figures at the other corners, and every row that is not met yet, are in `signoff/pending` and in doc/cpu_time.rst for run times.
+The figures at the other corners are in the datasheet, doc/datasheet.rst. Every row that is not met or not built yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst.
 
 ## 2. Setting up and running
 
@@ -35,7 +53,7 @@ Two commands set up a fresh machine. The first installs what the project uses an
 make sim
 ```
 
-`.ci/run` installs its apt and pip packages, then calls `make test`, which runs the pytest tests of the measurement code, the Icarus testbench of the calibration logic, and `signoff run` on every configuration in signoff/. It ends by printing signoff/pending.
+`.ci/run` installs its apt and pip packages, then calls `make test`, which runs the pytest tests of the measurement code and then `signoff run` on every configuration in signoff/; the Icarus testbench of the calibration logic runs there as the rtl bench (`make rtl-test`). It ends by printing signoff/pending. `make plots` redraws the datasheet's curves from the runs of `make sim`; it needs matplotlib, which the tests do not use and `.ci/run` does not install.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
 

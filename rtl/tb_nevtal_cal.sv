@@ -135,6 +135,16 @@ module tb_nevtal_cal;
         end
     end
 
+    // Reset and release with the comparator outputs forced, AMP_HI low
+    task automatic restart_forced(input bit lo, input bit short);
+        use_model = 1'b0;
+        follow_code = 1'b0;
+        forced_lo = lo;
+        forced_hi = 1'b0;
+        apply_reset(short);
+        release_reset();
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -169,12 +179,7 @@ module tb_nevtal_cal;
 
         if (short) waits = '{16, 16, 16, 16, 16};
         else       waits = '{2800, 2500, 2100, 1700, 1300};
-        use_model = 1'b0;
-        follow_code = 1'b0;
-        forced_lo = 1'b0;
-        forced_hi = 1'b0;
-        apply_reset(short);
-        release_reset();
+        restart_forced(1'b0, short);
 
         cycles(4);
         check(CODE == 5'd31, $sformatf("START code %0d, expected 31", CODE));
@@ -229,11 +234,7 @@ module tb_nevtal_cal;
     // Flag high only inside the blanking, then low: START must hold
     task automatic case_blanking(input bit short);
         int blank = short ? 16 : 512;
-        use_model = 1'b0;
-        follow_code = 1'b0;
-        forced_lo = 1'b1;
-        apply_reset(short);
-        release_reset();
+        restart_forced(1'b1, short);
         cycles(blank - 6);
         forced_lo = 1'b0;
         cycles(2 * blank);
@@ -249,12 +250,7 @@ module tb_nevtal_cal;
 
     // Comparator outputs through the synchronisers
     task automatic case_window();
-        use_model = 1'b0;
-        follow_code = 1'b0;
-        forced_lo = 1'b0;
-        forced_hi = 1'b0;
-        apply_reset(1'b1);
-        release_reset();
+        restart_forced(1'b0, 1'b1);
         cycles(5);
         forced_lo = 1'b1;
         cycles(1);
@@ -310,11 +306,7 @@ module tb_nevtal_cal;
 
     // Reset asserted between clock edges, in the middle of the search
     task automatic case_async_reset();
-        use_model = 1'b0;
-        follow_code = 1'b0;
-        forced_lo = 1'b1;
-        apply_reset(1'b1);
-        release_reset();
+        restart_forced(1'b1, 1'b1);
         cycles(40);
         check(CODE == 5'd7, $sformatf("search at code %0d before the async reset, expected 7", CODE));
         #300;

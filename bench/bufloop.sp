@@ -4,21 +4,11 @@ bufloop -- loop gain of the self-biased buffer input stage
 * ==============================================================================
 
 .param fclk  = 25e6
-.param code  = 12
 
 * ------------------------------------------------------------------------------
 * Core as the XOUT termination, no drive
 * ------------------------------------------------------------------------------
-* The core runs at the typical frozen code from a bench current in place of
-* the DAC (1.25 uA a unit into the 1 to 4 mirror), with its load capacitors,
-* pads and C0.
-VDDA  vdda 0    {vdd}
-IDACB idac 0    {code*1.25u}
-XCORE vdda 0 XIN XOUT idac xo_core
-XLOAD XIN XOUT 0 xo_cload
-CPADI XIN  0    1p
-CPADO XOUT 0    1p
-C0    XIN  XOUT 3p
+.include bench/xout_core.sp
 
 * ------------------------------------------------------------------------------
 * Buffer supply

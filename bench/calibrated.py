@@ -143,6 +143,13 @@ def sweep(code, drive_start, drive_stop, env, workdir, vddd):
     data = workdir / f"{name}.dat"
     simulate(transient_deck(code, drive_start, drive_stop, data.name, env),
              name, workdir)
+    return windows(data, vddd)
+
+
+def windows(data, vddd):
+    """One row a window of ten cycles on the drive ramp of one sweep: middle
+    time, negative resistance, XOUT peak-to-peak, AMP_LO, AMP_HI, VDDA and
+    VDDD currents, drive current, and whether AMP_LO has settled."""
     wave = measure.read_wrdata(data, ["v(xin)", "v(xout)", "v(amp_lo)",
                                       "v(amp_hi)", "i(vis)", "i(vdda)",
                                       "i(vddd)"])
@@ -236,9 +243,10 @@ def guess(results, code):
     """XOUT peak-to-peak expected at a code, from the last two codes run.
 
     The amplitude goes roughly as a power of the code, between 0.5 and 1.5
-    over the corners, so the power is taken from the last two codes run.
+    over the corners, so the power is taken from the last two codes run
+    (results holds the codes in the order they were run).
     """
-    runs = sorted(results.values(), key=lambda state: state["order"])
+    runs = list(results.values())
     if not runs:
         return 0.75 * (code / 15)
     last = runs[-1]
@@ -267,10 +275,9 @@ def main():
     results = {}
 
     def run(code):
-        state = steady_state(code, guess(results, code), env, workdir, vddd)
-        state["order"] = len(results)
-        results[code] = state
-        return state
+        results[code] = steady_state(code, guess(results, code), env, workdir,
+                                     vddd)
+        return results[code]
 
     result = 31
     for bit in range(4, -1, -1):

@@ -5,21 +5,11 @@ duty -- clock buffer duty cycle from a Norton XOUT drive
 
 .param xout_pp = 0.5
 .param fclk    = 25e6
-.param code    = 12
 
 * ------------------------------------------------------------------------------
 * Core as the XOUT source
 * ------------------------------------------------------------------------------
-* The core runs at the typical frozen code from a bench current in place of
-* the DAC (1.25 uA a unit into the 1 to 4 mirror). With its load capacitors,
-* pads and C0 it sets the DC level and output impedance that the buffer sees.
-VDDA  vdda 0    {vdd}
-IDACB idac 0    {code*1.25u}
-XCORE vdda 0 XIN XOUT idac xo_core
-XLOAD XIN XOUT 0 xo_cload
-CPADI XIN  0    1p
-CPADO XOUT 0    1p
-C0    XIN  XOUT 3p
+.include bench/xout_core.sp
 
 * The motional current is replaced by a Norton drive into XOUT, whose
 * amplitude the control block sets from the small-signal impedance there.

@@ -12,7 +12,6 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
@@ -48,30 +47,12 @@ def system_plot(folder):
     plt.close(figure)
 
 
-def sweep_rows(path):
-    wave = measure.read_wrdata(path, ["v(xin)", "v(xout)", "i(vis)"])
-    t = wave["time"]
-    period = 1.0 / calibrated.FREQ
-    width = calibrated.WINDOW_CYCLES * period
-    rows = []
-    for start in np.arange(calibrated.SETTLE,
-                           calibrated.SETTLE + calibrated.RAMP - width, width):
-        v = measure.fundamental(t, wave["v(xin)"] - wave["v(xout)"],
-                                calibrated.FREQ, start, start + width)
-        i = measure.fundamental(t, wave["i(vis)"], calibrated.FREQ, start,
-                                start + width)
-        rows.append((measure.peak_to_peak(t, wave["v(xout)"], start,
-                                          start + width),
-                     measure.negative_resistance(v, i)))
-    return np.array(rows)
-
-
 def search_plot(folder):
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for path in sorted(folder.glob("code*.dat")):
         code = int(path.stem[4:6])
-        rows = sweep_rows(path)
-        axes.plot(rows[:, 0], rows[:, 1], ".", markersize=3,
+        rows = calibrated.windows(path, VDDD)
+        axes.plot(rows[:, 2], rows[:, 1], ".", markersize=3,
                   label=f"code {code}")
     axes.axhline(calibrated.ESR, color="black", linewidth=0.8)
     axes.set_xlabel("XOUT amplitude (Vpp)")

@@ -119,7 +119,18 @@ FROZEN     result                  reset; VALID is high, and AMP_LO low for
 ========== ======================= ===========================================
 
 RESET holds code 15 rather than 31, so a crystal held in reset is driven well
-below its 100 uW (section 6). AMP_LO and AMP_HI pass through two-flop
+below its 100 uW (section 6).
+
+Crystal drive during calibration: from the first decision of the search on,
+the code is 15 or lower, and the steady drive at code 15 is at most 53.5 uW
+(ss_cold; section 6, calibrated bench, schematic). Before that, START runs
+code 31 from the release of reset until AMP_LO is seen after the 512-cycle
+blanking, and the amplitude left at its end decays towards the search's
+codes with the crystal's envelope time constant (0.54 ms at 50 ohm). The peak
+drive in START and its duration are not characterised yet: they come from
+the model bench, which is not built.
+
+AMP_LO and AMP_HI pass through two-flop
 synchronisers. The comparator outputs are held low while VDDA is absent, so
 VDDD may rise first.
 

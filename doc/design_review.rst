@@ -91,8 +91,12 @@ The findings are listed below.
    * - 9
      - Crystal drive above 100 uW during the search.
      - low
-     - Stated in the datasheet.
-     - Model bench peak drive power: not built yet.
+     - The datasheet (section 5) states the drive from the first decision
+       on, at most 53.5 uW at code 15 (calibrated bench, schematic), and
+       says that the peak in START at code 31 and its duration are not
+       characterised yet.
+     - Not covered yet: the model bench, which prints the peak drive power,
+       is not built.
    * - 10
      - Upper threshold above the window at 3.63 V.
      - low

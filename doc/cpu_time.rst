@@ -114,7 +114,7 @@ That is about 140 CPU minutes, within the 250 budgeted; on 8 cores the run
 is bounded by its longest simulations, about 10 minutes each, and by the
 total over 8, about 18 minutes, within the 45.
 
-One whole ``.ci/run`` on a fresh clone of this version, with an empty HOME,
-took 17.5 minutes of wall time and 112 minutes of user CPU time (its spec
-checks 1034 s of wall time, its planted faults 10 s), and ended SIGNOFF
-OPEN.
+Two whole ``.ci/run`` runs on fresh clones with an empty HOME, the second
+after the bench sources last changed, took 17.5 and 20.4 minutes of wall time
+and 112 and 133 minutes of user CPU time (spec checks 1034 s and 1206 s of
+wall time, planted faults 10 s and 8 s), and both ended SIGNOFF OPEN.

@@ -5,11 +5,16 @@
 PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL      := rtl/nevtal_cal.sv
+LAYOUTS  := xo_core idac clkbuf
+KLAYOUT  := env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+comma    := ,
+space    := $(empty) $(empty)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl sim plots test pytest rtl-test signoff clean
+.PHONY: all rtl layout sim mismatch-corners crossings plots test pytest rtl-test \
+        signoff clean
 
-all: rtl
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim and its Icarus testbench
@@ -28,12 +33,44 @@ rtl-test: build/rtl/tb_nevtal_cal.vvp
 	vvp -n $<
 
 # ------------------------------------------------------------------------------
+# Drawn blocks, one KLayout script each
+# ------------------------------------------------------------------------------
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p $(@D)
+	$(KLAYOUT) -r $<
+
+# ------------------------------------------------------------------------------
 # Main job: the whole circuit and the search at the typical corner
 # ------------------------------------------------------------------------------
 sim: rtl
 	signoff sim signoff/nevtal.toml system --corner tt --out build/sim/system
 	signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0 \
 	  --out build/sim/calibrated
+
+# ------------------------------------------------------------------------------
+# Recorded runs, too long for CI
+# ------------------------------------------------------------------------------
+JOBS             ?= 4
+MISMATCH_CORNERS := ss_cold ff_cold
+CROSSINGS        := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
+SHORT_BENCHES    := negres detector bufloop startup duty calibrated
+
+mismatch-corners: rtl
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/nevtal.toml calibrated -j $(JOBS) --corner $$corner --samples 8 \
+	    --out build/mismatch/calibrated_$$corner || exit 1; \
+	  signoff sim signoff/nevtal.toml duty -j $(JOBS) --corner $$corner --samples 10 \
+	    --at xout_pp=0.5 --out build/mismatch/duty_$$corner || exit 1; \
+	done
+
+crossings: rtl
+	for bench in $(SHORT_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench -j $(JOBS) --samples 0 \
+	    --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --out build/crossings/$$bench || exit 1; \
+	done
 
 # Datasheet curves (needs matplotlib), from the run folders of sim
 plots: sim
@@ -48,7 +85,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

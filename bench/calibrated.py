@@ -108,10 +108,15 @@ let gain_in = mag(v(xdut.xbuf.in) / v(xout))
 let gain_stage = mag(v(xdut.xbuf.stage1) / v(xout))
 echo "gain_in = $&gain_in"
 echo "gain_stage = $&gain_stage"
-noise v(xdut.xbuf.stage1) iinj lin 801 4.9e6 45.1e6
-setplot noise1
 set wr_singlescale
 set wr_vecnames
+
+* XOUT alone, then the whole estimate at the buffer's first stage
+noise v(xout) iinj lin 801 4.9e6 45.1e6
+setplot noise1
+wrdata {data}_xout onoise_spectrum
+noise v(xdut.xbuf.stage1) iinj lin 801 4.9e6 45.1e6
+setplot noise3
 wrdata {data} onoise_spectrum
 .endc
 .end
@@ -199,10 +204,12 @@ def steady_state(code, guess_pp, env, workdir, vddd):
     global VPP_PER_MA
     low, high = 0.8 * guess_pp, 1.3 * guess_pp
     pooled = []
+    rises = []
     for _ in range(ATTEMPTS):
         rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
                      env, workdir, vddd)
         pooled.append(rows)
+        rises.append(trip(rows, 3))
         table = np.concatenate(pooled)
         table = table[np.argsort(table[:, 2])]
         rneg = table[:, 1]
@@ -231,12 +238,35 @@ def steady_state(code, guess_pp, env, workdir, vddd):
             "xout_pp": float(point[2]),
             "amp_lo": amp_lo,
             "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
+            "drive_a": float(point[7]),
             "drive_uw": float(point[7] ** 2 * ESR / 2 * 1e6),
-            "lo_trip": trip(rows, 3),
+            "lo_trip": next((r for r in rises if r is not None), None),
             "hi_trip": trip(rows, 4),
         }
     raise BenchError(f"code {code}: no steady state with a settled AMP_LO "
                      f"within {ATTEMPTS} drive windows")
+
+
+def lo_trips(state, env, workdir, vddd):
+    """AMP_LO's rise and fall at one code, each None where not seen.
+
+    The rise comes from the code's own up ramps, with one more ramp from 0.7
+    of the steady drive where they missed it. The fall comes from a down ramp
+    from 10 % above the steady drive, by 25 % and then by 45 % when no fall
+    is seen. A fall of 0.2 Vpp in 12 us is about 8 mV/us at the hold
+    capacitor, well inside the detector's 45 mV/us droop.
+    """
+    code, drive = state["code"], state["drive_a"]
+    rise = state["lo_trip"]
+    if rise is None:
+        rise = trip(sweep(code, 0.7 * drive, 1.05 * drive, env, workdir, vddd), 3)
+    fall = None
+    for depth in (0.75, 0.55):
+        rows = sweep(code, 1.1 * drive, depth * drive, env, workdir, vddd)
+        fall = measure.fall_level(rows[:, 2], rows[:, 3] > 0.5)
+        if fall is not None:
+            break
+    return rise, fall
 
 
 def guess(results, code):
@@ -302,10 +332,25 @@ def main():
                 print(f"xout_pp_code_{label} = "
                       f"{results[neighbour]['xout_pp']:.4f}")
 
-    for key, name in (("lo_trip", "amp_lo_trip_pp"), ("hi_trip", "amp_hi_trip_pp")):
-        found = [s[key] for s in results.values() if s[key] is not None]
-        if found:
-            print(f"{name} = {found[0]:.4f}")
+        # AMP_LO's trips at the frozen code itself, and the margin of the
+        # frozen amplitude above the fall
+        rise, fall = lo_trips(frozen, env, workdir, vddd)
+        if rise is None:
+            print("calibrated: AMP_LO rise not seen from 0.7 of the steady "
+                  "drive", file=sys.stderr)
+        else:
+            print(f"amp_lo_rise_pp = {rise:.4f}")
+        if fall is None:
+            print("calibrated: AMP_LO fall not seen down to 0.55 of the steady "
+                  "drive", file=sys.stderr)
+        else:
+            print(f"amp_lo_fall_pp = {fall:.4f}")
+            print(f"amp_lo_margin_pct = "
+                  f"{100 * (frozen['xout_pp'] / fall - 1):.2f}")
+
+    found = [s["hi_trip"] for s in results.values() if s["hi_trip"] is not None]
+    if found:
+        print(f"amp_hi_trip_pp = {found[0]:.4f}")
 
     simulate(noise_deck(result, "noise.dat", env), "noise", workdir)
     log = (workdir / "noise.log").read_text()
@@ -315,10 +360,16 @@ def main():
             gain = float(line.split("=")[1])
     if gain is None:
         raise BenchError("noise: no gain from XOUT to the buffer's first stage")
+    slope = measure.sine_slope(0.5, FREQ)
+    spectrum = measure.read_wrdata(workdir / "noise.dat_xout",
+                                   ["onoise_spectrum"])
+    jitter_xout = measure.jitter_rms(spectrum["time"],
+                                     spectrum["onoise_spectrum"], slope)
     spectrum = measure.read_wrdata(workdir / "noise.dat", ["onoise_spectrum"])
-    slope = measure.sine_slope(0.5, FREQ) * gain
     jitter = measure.jitter_rms(spectrum["time"], spectrum["onoise_spectrum"],
-                                slope)
+                                slope * gain)
+    print(f"gain_stage = {gain:.4f}")
+    print(f"jitter_xout_ps = {jitter_xout * 1e12:.4f}")
 
     # RESET holds code 15, so its steady state is the drive while reset is held
     print(f"drive_reset_uw = {results[15]['drive_uw']:.2f}")

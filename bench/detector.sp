@@ -38,11 +38,24 @@ XD8 vbn vbn 0 0 sg13_hv_nmos w=2u l=2u ng=1
 +                  : t < tdown ? vpphi
 +                  : max(vpplo, vpphi - (vpphi - vpplo)*(t - tdown)/tramp)
 
+* A second, ten times slower ramp crosses the lower threshold alone, from 3 %
+* below the fast ramp's fall to 3 % above its rise and back, so the trips
+* that a settling envelope meets can be told from the fast ramp's. The
+* control block sets its ends once the fast ramp has run.
+.param slowlo = 0.62
+.param slowhi = 0.70
+.param slowset = 10u
+.param slowup = {120u*(slowhi - slowlo)/0.08}
+.func slow(t) = t < slowset ? slowlo
++              : t < slowset + slowup ? slowlo + (slowhi - slowlo)*(t - slowset)/slowup
++              : max(slowlo, slowhi - (slowhi - slowlo)*(t - slowset - slowup)/slowup)
+
 VXDC  xdc 0 0.65
 RX    xdc xout 10k
 CX    xout 0 15.5p
 VDRV  drive 0 1
-BX    0 xout I = v(drive)*envelope(time)/(2*zmag)*sin(wosc*time)
+VSLOW slowon 0 0
+BX    0 xout I = (v(drive)*envelope(time) + v(slowon)*slow(time))/(2*zmag)*sin(wosc*time)
 IAC   0 xout dc 0 ac 1
 
 * ------------------------------------------------------------------------------
@@ -93,7 +106,8 @@ let lo_trip_vpp = scale*(0.3 + 0.8*(t_lo_rise - 10u)/120u)
 let hi_trip_vpp = scale*(0.3 + 0.8*(t_hi_rise - 10u)/120u)
 let hi_fall_vpp = scale*(1.1 - 0.8*(t_hi_fall - 135u)/120u)
 let lo_fall_vpp = scale*(1.1 - 0.8*(t_lo_fall - 135u)/120u)
-print lo_trip_vpp hi_trip_vpp lo_fall_vpp hi_fall_vpp
+let lo_hysteresis_pct = 100*(lo_trip_vpp/lo_fall_vpp - 1)
+print lo_trip_vpp hi_trip_vpp lo_fall_vpp hi_fall_vpp lo_hysteresis_pct
 
 * incremental gain across the window, VPK against XOUT peak amplitude
 let ta = 10u + 120u*(0.58 - 0.3)/0.8
@@ -114,9 +128,42 @@ let ivdda_ua = -1e6*ivdda
 print ivdda_ua
 
 * ------------------------------------------------------------------------------
+* Slow ramp across the lower threshold
+* ------------------------------------------------------------------------------
+let slow_lo = 0.97*lo_fall_vpp/scale
+let slow_hi = 1.03*lo_trip_vpp/scale
+let slow_up = 120u*(slow_hi - slow_lo)/0.08
+let slow_stop = 10u + 2*slow_up
+set scale = $&scale
+set lo_trip_fast = $&lo_trip_vpp
+set lo_fall_fast = $&lo_fall_vpp
+set slow_lo = $&slow_lo
+set slow_hi = $&slow_hi
+set slow_up = $&slow_up
+set slow_stop = $&slow_stop
+destroy all
+alterparam slowlo = $slow_lo
+alterparam slowhi = $slow_hi
+reset
+alter vdrv dc=0
+alter vslow dc=1
+save xout vpk amp_lo
+tran 1n $slow_stop 0 1n
+meas tran t_slow_rise when v(amp_lo)=0.5 rise=1
+meas tran t_slow_fall when v(amp_lo)=0.5 fall=1
+let lo_trip_slow_vpp = $scale*($slow_lo + ($slow_hi - $slow_lo)*(t_slow_rise - 10u)/$slow_up)
+let lo_fall_slow_vpp = $scale*($slow_hi - ($slow_hi - $slow_lo)*(t_slow_fall - 10u - $slow_up)/$slow_up)
+let lo_rise_shift_pct = 100*(lo_trip_slow_vpp/$lo_trip_fast - 1)
+let lo_fall_shift_pct = 100*(lo_fall_slow_vpp/$lo_fall_fast - 1)
+let lo_hysteresis_slow_pct = 100*(lo_trip_slow_vpp/lo_fall_slow_vpp - 1)
+print lo_trip_slow_vpp lo_fall_slow_vpp lo_rise_shift_pct lo_fall_shift_pct
+print lo_hysteresis_slow_pct
+
+* ------------------------------------------------------------------------------
 * Outputs without VDDA
 * ------------------------------------------------------------------------------
 destroy all
+alter vslow dc=0
 alter vdda dc=0
 alter ibias dc=0
 alter vxdc dc=0

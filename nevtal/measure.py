@@ -327,6 +327,19 @@ def rise_level(amplitude, flag):
     return float(0.5 * (amplitude[k] + amplitude[k + 1]))
 
 
+def fall_level(amplitude, flag):
+    """Amplitude at the flag's first fall, for windows in time order on a
+    falling amplitude ramp that starts with the flag high, or None."""
+    amplitude, flag = _flag_series(amplitude, flag)
+    if not flag[0]:
+        return None
+    falls = np.nonzero(flag[:-1] & ~flag[1:])[0]
+    if falls.size == 0:
+        return None
+    k = falls[0]
+    return float(0.5 * (amplitude[k] + amplitude[k + 1]))
+
+
 def flag_state(amplitude, flag, keep, level):
     """A flag that rises with the amplitude, read at one amplitude from its
     settled windows: True, False, or None where they disagree or say nothing."""

@@ -287,6 +287,23 @@ def test_rise_level_after_glitch():
     assert measure.rise_level(RAMP, np.ones(9, dtype=bool)) is None
 
 
+def test_fall_level_on_down_ramp():
+    down = RAMP[::-1]
+    flag = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0], dtype=bool)
+    assert measure.fall_level(down, flag) == pytest.approx(
+        0.5 * (down[3] + down[4]))
+    # a later chatter does not move the first fall
+    flag[6] = True
+    assert measure.fall_level(down, flag) == pytest.approx(
+        0.5 * (down[3] + down[4]))
+    assert measure.fall_level(down, np.ones(9, dtype=bool)) is None
+    assert measure.fall_level(down, ~np.ones(9, dtype=bool)) is None
+    with pytest.raises(ValueError):
+        measure.fall_level(down[:-1], flag)
+    with pytest.raises(ValueError):
+        measure.fall_level(down, flag.astype(int))
+
+
 @pytest.mark.parametrize("level, expected", [(0.45, False), (0.52, False),
                                              (0.60, False), (0.66, True)])
 def test_flag_state_both_sides(level, expected):

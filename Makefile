@@ -11,7 +11,8 @@ comma    := ,
 space    := $(empty) $(empty)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl layout sim mismatch-corners crossings plots test pytest rtl-test \
+.PHONY: all rtl layout sim mismatch-corners crossings plots layout-plots test pytest \
+        rtl-test \
         signoff clean
 
 all: rtl layout
@@ -57,25 +58,30 @@ MISMATCH_CORNERS := ss_cold ff_cold
 CROSSINGS        := ss_cold ff_hot_low ss_bcs_hot ff_wcs_cold
 SHORT_BENCHES    := negres detector bufloop startup duty calibrated
 
-mismatch-corners: rtl
-	for corner in $(MISMATCH_CORNERS); do \
+# Every run goes ahead after a miss, and the target fails at the end.
+mismatch-corners: rtl layout
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
 	  signoff sim signoff/nevtal.toml calibrated -j $(JOBS) --corner $$corner --samples 8 \
-	    --out build/mismatch/calibrated_$$corner || exit 1; \
+	    --out build/mismatch/calibrated_$$corner || status=1; \
 	  signoff sim signoff/nevtal.toml duty -j $(JOBS) --corner $$corner --samples 10 \
-	    --at xout_pp=0.5 --out build/mismatch/duty_$$corner || exit 1; \
-	done
+	    --at xout_pp=0.5 --out build/mismatch/duty_$$corner || status=1; \
+	done; exit $$status
 
-crossings: rtl
-	for bench in $(SHORT_BENCHES); do \
+crossings: rtl layout
+	@status=0; for bench in $(SHORT_BENCHES); do \
 	  signoff sim bench/crossings.toml $$bench -j $(JOBS) --samples 0 \
 	    --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-	    --out build/crossings/$$bench || exit 1; \
-	done
+	    --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # Datasheet curves (needs matplotlib), from the run folders of sim
 plots: sim
 	$(PYTHON) doc/plots.py build/sim/system/spec/system/tt \
 	  build/sim/calibrated/spec/calibrated/tt
+
+# Datasheet pictures of the drawn blocks, with KLayout's Python module
+layout-plots: layout
+	$(PYTHON) doc/layout_plots.py $(LAYOUTS:%=build/layout/%.gds)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -149,8 +149,18 @@ alter vdrv dc=0
 alter vslow dc=1
 save xout vpk amp_lo
 tran 1n $slow_stop 0 1n
-meas tran t_slow_rise when v(amp_lo)=0.5 rise=1
-meas tran t_slow_fall when v(amp_lo)=0.5 fall=1
+* The step onto the slow ramp's lower end can flick AMP_LO high for about a
+* microsecond, so the trips are taken once the ramp starts. Where AMP_LO
+* chatters, the rise is its first and the fall the first after the top, and
+* the edges are counted (two without chatter).
+let slow_top = 10u + $slow_up
+meas tran t_slow_rise when v(amp_lo)=0.5 td=10u rise=1
+meas tran t_slow_fall when v(amp_lo)=0.5 td=$&slow_top fall=1
+let lo_high = (v(amp_lo) gt 0.5) * (time ge 10u)
+let points = length(lo_high)
+let steps = lo_high[1,points-1] - lo_high[0,points-2]
+let lo_edges_slow = mean(abs(steps))*length(steps)
+print lo_edges_slow
 let lo_trip_slow_vpp = $scale*($slow_lo + ($slow_hi - $slow_lo)*(t_slow_rise - 10u)/$slow_up)
 let lo_fall_slow_vpp = $scale*($slow_hi - ($slow_hi - $slow_lo)*(t_slow_fall - 10u - $slow_up)/$slow_up)
 let lo_rise_shift_pct = 100*(lo_trip_slow_vpp/$lo_trip_fast - 1)

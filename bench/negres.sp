@@ -39,40 +39,21 @@ CHI   amp_hi 0 5f
 
 * Injection: a positive current leaves xout and enters xin
 IINJ  xout xin dc 0 ac 1
-IVP   0 xdut.xcore.vp dc 0 ac 0
 
 .control
 set num_threads=1
-save xin xout vddd vdda#branch xdut.xcore.vp xdut.idac xdut.vbn
+save xin xout vddd vdda#branch xdut.idac xdut.vbn
 op
-let gm_p = @n.xdut.xcore.xmp.nsg13_hv_pmos[gm]
-let gm_sum = gm_p + @n.xdut.xcore.xmn.nsg13_hv_nmos[gm]
-let gds_stack = @n.xdut.xcore.xmp.nsg13_hv_pmos[gds] + @n.xdut.xcore.xmn.nsg13_hv_nmos[gds] + @n.xdut.xcore.xms1.nsg13_hv_pmos[gds]*4
-let gm_ms = gm_sum * 1000
-let gout_ms = gds_stack * 1000
-let gm_over_gds = gm_sum / gds_stack
-set gmp = $&gm_p
 let logic_high = v(vddd)
 set logic_high = $&logic_high
-echo "gm_ms = $&gm_ms"
-echo "gout_ms = $&gout_ms"
-echo "gm_over_gds = $&gm_over_gds"
-print v(xin) v(xout) v(xdut.xcore.vp) v(xdut.vbn) v(xdut.idac)
+print v(xin) v(xout) v(xdut.vbn) v(xdut.idac)
 
 * negative resistance across the crystal pins
 ac lin 1 25e6 25e6
 let rneg = -real(v(xin) - v(xout))
 echo "rneg_ohm = $&rneg"
 
-* bypass impedance against 1/gm of the PMOS
-alter @iinj[acmag] = 0
-alter @ivp[acmag] = 1
-ac lin 1 25e6 25e6
-let bypass_ratio = mag(v(xdut.xcore.vp)) * $gmp
-echo "bypass_over_inv_gmp = $&bypass_ratio"
-
 * DAC steps at the major carries, from the analog supply current
-alter @ivp[acmag] = 0
 foreach c 0 1 3 4 7 8 15 16
   let bit0 = {$c} - 2*floor({$c}/2)
   let bit1 = floor({$c}/2) - 2*floor({$c}/4)

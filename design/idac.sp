@@ -9,6 +9,9 @@
 * Units copy the bias diode (w=2u l=2u, 1.25 uA at VBN). Each bit's switch is
 * an sg13_lv NMOS at the sources, sized with the bit so every unit sees the same
 * few-mV drop; B0..B4 come straight from the 1.2 V logic.
+* Each switch is one finger, up to 16 um tall, because the extracted netlist
+* carries a device for every finger; the drop stays near 1.3 mV at ss_hot.
+* The layout's 30 dummy units are shorted to VSS and are not listed here.
 XU0_0  IDAC VBN S0 VSS sg13_hv_nmos w=2u l=2u ng=1
 XS0    S0   B0  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -26,7 +29,7 @@ XU2_0  IDAC VBN S2 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU2_1  IDAC VBN S2 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU2_2  IDAC VBN S2 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU2_3  IDAC VBN S2 VSS sg13_hv_nmos w=2u l=2u ng=1
-XS2    S2   B2  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XS2    S2   B2  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Bit 3, eight units
@@ -39,7 +42,7 @@ XU3_4  IDAC VBN S3 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU3_5  IDAC VBN S3 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU3_6  IDAC VBN S3 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU3_7  IDAC VBN S3 VSS sg13_hv_nmos w=2u l=2u ng=1
-XS3    S3   B3  VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XS3    S3   B3  VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Bit 4, sixteen units
@@ -60,5 +63,5 @@ XU4_12 IDAC VBN S4 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU4_13 IDAC VBN S4 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU4_14 IDAC VBN S4 VSS sg13_hv_nmos w=2u l=2u ng=1
 XU4_15 IDAC VBN S4 VSS sg13_hv_nmos w=2u l=2u ng=1
-XS4    S4   B4  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8
+XS4    S4   B4  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=1
 .ends idac

@@ -9,16 +9,17 @@
 * One width throughout, so the tap ratios hold over the rhigh corners and the
 * thresholds follow VDDA. About 1.6 Mohm, 2 uA at 3.3 V.
 XRB   TAP0 VSS  VSS rhigh w=0.5u l=430u          ; peak bias tap, 0.78 VDDA
-XRL   TAPL TAP0 VSS rhigh w=0.5u l=37.1u         ; lower threshold step
-XRH   TAPH TAPL VSS rhigh w=0.5u l=11.4u         ; upper minus lower step
-XRT   VDDA TAPH VSS rhigh w=0.5u l=71.5u
+XRL   TAPL TAP0 VSS rhigh w=0.5u l=38.1u         ; lower threshold step
+XRH   TAPH TAPL VSS rhigh w=0.5u l=11.7u         ; upper minus lower step
+XRT   VDDA TAPH VSS rhigh w=0.5u l=70.2u
 
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
 * ------------------------------------------------------------------------------
-* The follower gate carries about 90 fF, so 1 pF keeps the coupling at 0.92
-* while XOUT sees under 0.1 pF in series. With 0.5 pF the gain falls short.
-XCC   GATE XOUT cap_cmim w=26u l=26u             ; 1.0 pF, top plate on GATE
+* The follower gate carries about 90 fF, so 1.5 pF keeps the coupling at 0.94
+* while XOUT sees under 0.1 pF in series. With 1 pF the detector's slope fell
+* to 0.698 at ss_hot.
+XCC   GATE XOUT cap_cmim w=32u l=32u             ; 1.5 pF, top plate on GATE
 XRG1  TAP0 GBIAS VSS rhigh w=0.5u l=84u          ; 500 kohm in two pieces
 XRG2  GBIAS GATE VSS rhigh w=0.5u l=84u          ; 0.5 us with the gate cap
 

@@ -83,6 +83,38 @@ circuit at ff_cold took 643 s among seven others and 439 s alone.
      - 8
      - the three ran together with the mismatch search
 
+Magic extracts one device for every gate finger, every resistor segment and
+every MIM plate, and signoff simulates that netlist. The drawn blocks use few,
+wide fingers, so their device counts stay close to the schematics'. The table
+below gives the instances of each schematic and the devices of its extracted
+netlist (``signoff run signoff/CELL.toml``, build/signoff/CELL/netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Block
+     - Schematic
+     - Extracted
+     - Where the extra devices come from
+   * - xo_core
+     - 13
+     - 66
+     - stack 12 and 24 fingers, bypass MOS 20 fingers
+   * - idac
+     - 36
+     - 66
+     - 30 dummy units, shorted to VSS
+   * - clkbuf
+     - 16
+     - 38
+     - input stage 8 fingers, current source 4, rhigh segments 12
+
+A draft run of the calibrated bench at tt, with the core and the DAC
+extracted and the buffer still schematic, took 620 s of CPU time against
+453 s on the schematic alone, among four other simulations. The negres
+bench took 5.5 s against 6.0 s.
+
 The duty bench took 20 ps steps over its 9 us run, 450,000 points for each
 amplitude. With steps of at most 100 ps the duty cycle moved by 0.04 % at
 most: 51.40 % and 50.02 % at tt against 51.39 % and 50.03 %, and 52.63 % and

@@ -8,7 +8,9 @@ Design review
 The plan was reviewed by hand before any circuit was drawn. Findings 1 to 10
 come from the first review of the architecture (Design review of the
 architecture, sections 1 to 10). Cases R2-1 to R2-3 come from a second review
-of the plan and the specification, also by reading. Each row gives the failing
+of the plan and the specification, also by reading. Findings 11 to 14 come
+from the review of the first cut and of the plan for the layouts (Design
+review of the architecture, sections 11 to 14). Each row gives the failing
 case, its severity, the fix taken and the test or run that covers it. A
 figure quoted here names the run that made it; every such run is on the
 schematic at the typical corner unless stated.
@@ -32,8 +34,9 @@ The findings are listed below.
      - Stack sized for 4.8 mS at ss_hot (400/0.45 um NMOS, 800/0.4 um PMOS at
        155 uA). The negres deck prints gm, the output conductance and the
        bypass impedance over 1/gm of the PMOS.
-     - negative_resistance row at every corner (negres deck). Schematic only:
-       the extracted row waits for the core layout.
+     - negative_resistance row at every corner (negres deck), on the
+       extracted core and DAC. The device figures moved to the design-time
+       deck of finding 14.
    * - 2
      - Frozen code near 7, so one step moves the amplitude by 14 to 19 %.
      - high
@@ -77,11 +80,12 @@ The findings are listed below.
    * - 7
      - Comparator offset at XOUT larger than budgeted.
      - medium
-     - Detector gain above 0.7 (1 pF coupling), matched followers and input
-       pairs.
+     - Detector gain above 0.7 (1.5 pF coupling), matched followers and
+       input pairs.
      - amplitude_mismatch row (8 fixed-seed samples at tt, where signoff
-       runs mismatch). The recorded mismatch search at ss_cold and ff_cold
-       is not run yet.
+       runs mismatch); detector_gain row at every corner. The recorded
+       mismatch search at ss_cold and ff_cold (``make mismatch-corners``)
+       is in the datasheet, section 6.
    * - 8
      - The search bench outgrows the CI budget.
      - medium
@@ -130,3 +134,47 @@ The findings are listed below.
        the steady crystal drive at code 15 (calibrated bench, transistors) to
        100 uW. The model run with reset held is not built yet and is listed
        as pending.
+   * - 11
+     - The buffer's input carries 0.46 of XOUT (1 pF into about 1.1 pF), so
+       its own noise doubles at XOUT and makes 73 % of the jitter estimate.
+     - medium
+     - 2.65 pF coupling and a 24 um by 72 um input stage, coupling gain 0.73
+       to 0.80. .noise then showed the reference leg's noise copied twentyfold
+       into the stage's source, so a 200 kohm and 12 pF filter sits before
+       the source's gate and the source's bypass grew to 40 pF. Notes
+       buffer-coupling-gain and buffer-reference-noise.
+     - jitter row at every corner. The calibrated bench prints the estimate
+       from the noise at XOUT alone (jitter_xout_ps) and the whole
+       (jitter_ps).
+   * - 12
+     - The detector bench runs in no configuration, and the AMP_LO trip that
+       the calibrated bench printed came from the first code's sweep.
+     - medium
+     - The detector bench runs in signoff/nevtal.toml with a fast ramp and a
+       ten times slower one across the lower threshold. The detector's
+       coupling grew to 1.5 pF, because the gain was 0.698 at ss_hot. The
+       calibrated bench prints AMP_LO's rise and fall at the frozen code and
+       the frozen amplitude's margin above the fall.
+     - Project rows detector_gain (at least 0.7) and amp_lo_hysteresis (0.5
+       to 3 %, slow ramp) at every corner. The slow ramp also showed one
+       extra AMP_LO pulse at a trip at every corner, listed as open.
+   * - 13
+     - Extraction gives a device for every gate finger, so the core would go
+       from 8 transistors to about 350 and the benches past their time.
+     - high
+     - Few, wide fingers (stack 12 and 24 fingers of 33.5 um, bypass 20
+       fingers of 34 um by 29 um under four MIM plates, mirror and DAC
+       switches one finger each). The extracted core carries 66 devices,
+       the DAC 66 (30 of them shorted dummies) and the buffer 38.
+     - Device counts and CPU times in doc/cpu_time.rst; CI time in the same
+       document.
+   * - 14
+     - Device probes void the negres run once the core is extracted, and the
+       core fault no longer reaches the simulated netlist.
+     - high
+     - The gm, output conductance and bypass probes moved to
+       bench/core_devices.sp in bench/design_time.toml, run with
+       ``--schematic``. core_one_finger.patch edits the layout script as well
+       and is rebuilt with ``make layout``.
+     - The planted fault must fail negative_resistance in CI (200.8 ohm at
+       ss_hot on the extracted core, by ``signoff sim`` on a patched copy).

@@ -115,6 +115,41 @@ extracted and the buffer still schematic, took 620 s of CPU time against
 453 s on the schematic alone, among four other simulations. The negres
 bench took 5.5 s against 6.0 s.
 
+With the three blocks extracted, the wall time of each run in one CI run
+of ``.ci/run`` on a fresh clone is given below, from the times of the files
+in its run folders. Every run is single-threaded, so its wall time bounds its
+CPU time. Eight runs shared the 8 cores, and for the first 18 minutes three
+runs of ``make mismatch-corners`` ran beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench
+     - tt / ss_hot / ss_cold / ff_cold (s)
+     - Note
+   * - calibrated
+     - 776 / 910 / 820 / 663
+     - mismatch samples at tt about 545 s each
+   * - system
+     - 447 / 404 / 423 / 500
+     -
+   * - detector
+     - 339 / 356 / 323 / 341
+     - fast and slow ramps
+   * - duty, 0.5 and 0.9 Vpp
+     - 259 / 205 / 168 / 183
+     - 10 mismatch samples at tt about 90 s each
+   * - negres, startup, bufloop
+     - under 10 each
+     -
+
+The longest run, the search at ss_hot, stays within its 30-minute limit, and
+the whole run took 28.0 minutes of wall time and 177 minutes of user CPU time
+(spec check 1603 s, planted faults 12 s), against 20.4 minutes on the
+schematic. It ended SIGNOFF PASS on the three drawn blocks and SIGNOFF OPEN
+on signoff/nevtal.toml.
+
 The duty bench took 20 ps steps over its 9 us run, 450,000 points for each
 amplitude. With steps of at most 100 ps the duty cycle moved by 0.04 % at
 most: 51.40 % and 50.02 % at tt against 51.39 % and 50.03 %, and 52.63 % and

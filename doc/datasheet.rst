@@ -12,7 +12,7 @@ Nevtal is a 25 MHz Pierce crystal oscillator for the reference clock of an
 Ethernet or optical-link PHY, on IHP SG13G2. The amplifier is a complementary
 current-reuse stack of one sg13_hv NMOS and one sg13_hv PMOS that share XIN and
 XOUT and carry the same bias current. The PMOS source is bypassed by about
-60 pF, so both transconductances act on XOUT at 25 MHz and the input-referred
+120 pF, so both transconductances act on XOUT at 25 MHz and the input-referred
 noise power of the pair is half that of either device.
 
 A 5-bit binary-weighted DAC sets the core current in steps of 5 uA (1.25 uA
@@ -22,10 +22,12 @@ starts at full code, waits for AMP_LO, searches for the lowest code that keeps
 AMP_LO high and freezes it. A self-biased, AC-coupled sg13_lv inverter chain
 squares XOUT into a 1.2 V clock.
 
-Every figure in this datasheet comes from the schematic with estimated wire
-loads. No block is drawn yet, so no figure is from an extracted layout, and
-the specification's extracted rows (negative resistance and duty cycle) are
-open. The Verilog-A model is not built yet, so the power-up time is not
+The core, the DAC and the buffer are drawn (section 7). Every run that
+contains them simulated them as extracted from their layouts, and the bias,
+the load capacitors, the detector, the comparators and the top level's nets
+as schematics with estimated wire loads. Figures from earlier runs on the
+schematic alone are marked so.
+The Verilog-A model is not built yet, so the power-up time is not
 characterised.
 
 2. Ports
@@ -122,8 +124,8 @@ RESET holds code 15 rather than 31, so a crystal held in reset is driven well
 below its 100 uW (section 6).
 
 Crystal drive during calibration: from the first decision of the search on,
-the code is 15 or lower, and the steady drive at code 15 is at most 53.5 uW
-(ss_cold; section 6, calibrated bench, schematic). Before that, START runs
+the code is 15 or lower, and the steady drive at code 15 is at most 53.4 uW
+(ss_cold; section 6, calibrated bench, extracted core, DAC and buffer). Before that, START runs
 code 31 from the release of reset until AMP_LO is seen after the 512-cycle
 blanking, and the amplitude left at its end decays towards the search's
 codes with the crystal's envelope time constant (0.54 ms at 50 ohm). The peak
@@ -144,12 +146,14 @@ are over the 15 ms power-up time and are listed as open.
 6. Characteristics
 ------------------
 
-The figures below were produced by ``signoff sim signoff/nevtal.toml BENCH
---corner CORNER`` on the schematic, one run per bench and corner, without
-mismatch (the calibrated and duty benches with ``--samples 0``). The system
-runs end after the first decision of the search, with WAIT_SHORT high. The
-crystal drive is the motional current's power in 50 ohm at the steady
-amplitude.
+The figures below come from one CI run of ``make test`` (``signoff run
+signoff/nevtal.toml``) on the committed design, one run per bench and corner
+without mismatch. The core, the DAC and the buffer were simulated as
+extracted from their layouts, the other blocks as schematics; signoff labels
+such rows "met on the schematic", because part of the circuit is still a
+schematic. The system runs end after the first decision of the search, with
+WAIT_SHORT high. The crystal drive is the motional current's power in 50 ohm
+at the steady amplitude.
 
 .. list-table::
    :header-rows: 1
@@ -163,122 +167,171 @@ amplitude.
      - Limit
      - Bench
    * - Negative resistance, full code
-     - 392 ohm
-     - 302 ohm
      - 396 ohm
-     - 477 ohm
+     - 306 ohm
+     - 397 ohm
+     - 479 ohm
      - >= 250 ohm
      - negres
    * - Frozen code
-     - 12
-     - 13
-     - 12
      - 11
+     - 13
+     - 11
+     - 10
      -
      - calibrated
    * - XOUT amplitude, frozen code
-     - 0.729 Vpp
-     - 0.680 Vpp
-     - 0.709 Vpp
-     - 0.745 Vpp
+     - 0.697 Vpp
+     - 0.689 Vpp
+     - 0.663 Vpp
+     - 0.717 Vpp
      - 0.5 to 0.9 Vpp
      - calibrated
    * - XOUT amplitude, code below
-     - 0.690 Vpp
-     - 0.643 Vpp
+     - 0.652 Vpp
      - 0.649 Vpp
-     - 0.713 Vpp
+     - 0.605 Vpp
+     - 0.679 Vpp
      -
      - calibrated
    * - XOUT amplitude, code above
-     - 0.761 Vpp
-     - 0.717 Vpp
-     - 0.762 Vpp
-     - 0.772 Vpp
+     - 0.735 Vpp
+     - 0.726 Vpp
+     - 0.733 Vpp
+     - 0.751 Vpp
      -
      - calibrated
-   * - AMP_LO trip at XOUT
-     - 0.703 Vpp
-     - 0.699 Vpp
-     - 0.669 Vpp
-     - 0.724 Vpp
+   * - AMP_LO rise at XOUT, frozen code's sweep
+     - 0.701 Vpp
+     - 0.673 Vpp
+     - 0.651 Vpp
+     - 0.715 Vpp
+     -
+     - calibrated
+   * - AMP_LO fall at XOUT, frozen code's down ramp
+     - 0.583 Vpp
+     - 0.490 Vpp
+     - 0.445 Vpp
+     - 0.643 Vpp
      -
      - calibrated
    * - AMP_HI trip at XOUT
-     - 0.831 Vpp
-     - 0.807 Vpp
-     - 0.790 Vpp
-     - 0.857 Vpp
+     - 0.828 Vpp
+     - 0.810 Vpp
+     - 0.805 Vpp
+     - 0.861 Vpp
      -
      - calibrated
+   * - AMP_LO rise, slow ramp, sine
+     - 0.647 Vpp
+     - 0.620 Vpp
+     - 0.572 Vpp
+     - 0.678 Vpp
+     -
+     - detector
+   * - AMP_LO fall, slow ramp, sine
+     - 0.635 Vpp
+     - 0.607 Vpp
+     - 0.562 Vpp
+     - 0.669 Vpp
+     -
+     - detector
+   * - AMP_LO hysteresis, slow ramp
+     - 1.82 %
+     - 2.14 %
+     - 1.83 %
+     - 1.30 %
+     - 0.5 to 3 %
+     - detector
+   * - AMP_HI rise, fast ramp, sine
+     - 0.816 Vpp
+     - 0.777 Vpp
+     - 0.722 Vpp
+     - 0.861 Vpp
+     -
+     - detector
+   * - Detector gain
+     - 0.740
+     - 0.715
+     - 0.734
+     - 0.754
+     - >= 0.7
+     - detector
    * - Power, both rails, frozen code
-     - 0.433 mW
-     - 0.366 mW
-     - 0.305 mW
-     - 0.513 mW
+     - 0.402 mW
+     - 0.354 mW
+     - 0.282 mW
+     - 0.476 mW
      - <= 2 mW at tt
      - calibrated
    * - Jitter, .noise estimate
-     - 0.699 ps
-     - 0.726 ps
-     - 0.544 ps
-     - 0.669 ps
+     - 0.458 ps
+     - 0.521 ps
+     - 0.433 ps
+     - 0.411 ps
      - <= 1 ps
      - calibrated
+   * - Jitter from the noise at XOUT alone
+     - 0.336 ps
+     - 0.349 ps
+     - 0.295 ps
+     - 0.325 ps
+     -
+     - calibrated
    * - Crystal drive, frozen code
-     - 35.3 uW
-     - 35.6 uW
-     - 37.9 uW
-     - 32.4 uW
+     - 32.3 uW
+     - 36.1 uW
+     - 32.5 uW
+     - 29.7 uW
      - <= 100 uW
      - calibrated
    * - Crystal drive, held in reset (code 15)
-     - 44.8 uW
-     - 42.5 uW
-     - 53.5 uW
-     - 44.1 uW
+     - 45.0 uW
+     - 42.9 uW
+     - 53.4 uW
+     - 44.2 uW
      - <= 100 uW
      - calibrated
    * - Duty cycle, XOUT 0.5 Vpp
-     - 51.40 %
-     - 50.65 %
-     - 50.35 %
-     - 52.63 %
+     - 50.95 %
+     - 50.94 %
+     - 50.95 %
+     - 51.15 %
      - 45 to 55 %
      - duty
    * - Duty cycle, XOUT 0.9 Vpp
-     - 50.02 %
-     - 49.85 %
-     - 49.93 %
-     - 50.53 %
+     - 50.25 %
+     - 50.45 %
+     - 50.63 %
+     - 50.17 %
      - 45 to 55 %
      - duty
    * - Buffer loop phase margin
-     - 119.1 deg
-     - 118.0 deg
-     - 116.4 deg
-     - 120.3 deg
+     - 106.9 deg
+     - 107.2 deg
+     - 104.3 deg
+     - 106.4 deg
      - >= 60 deg
      - bufloop
    * - Core bias settling
-     - 8.38 us
-     - 9.16 us
-     - 11.43 us
-     - 7.31 us
+     - 8.24 us
+     - 9.00 us
+     - 11.33 us
+     - 7.19 us
      - <= 1000 us
      - startup
    * - Buffer input settling
-     - 9.12 us
-     - 9.36 us
-     - 10.87 us
-     - 8.93 us
+     - 15.58 us
+     - 15.39 us
+     - 16.52 us
+     - 14.99 us
      - <= 20 us
      - startup
    * - DAC smallest step at a major carry
-     - 0.970 LSB
-     - 0.970 LSB
-     - 0.971 LSB
-     - 0.968 LSB
+     - 0.982 LSB
+     - 0.986 LSB
+     - 0.993 LSB
+     - 0.977 LSB
      - >= 0.5 LSB
      - negres
    * - Code steps, whole circuit
@@ -289,17 +342,17 @@ amplitude.
      - >= 1
      - system
    * - Clock, whole circuit
+     - 24.990 MHz
+     - 24.990 MHz
+     - 24.990 MHz
      - 24.991 MHz
-     - 24.991 MHz
-     - 24.991 MHz
-     - 24.992 MHz
      - 24.9 to 25.1 MHz
      - system
    * - Envelope growth at full code
-     - 4.34 %
-     - 3.71 %
-     - 4.09 %
      - 4.38 %
+     - 3.75 %
+     - 4.13 %
+     - 4.41 %
      - >= 0.1 %
      - system
 
@@ -307,49 +360,180 @@ The jitter is an estimate from .noise, not a transient figure. The bench holds
 the core at the frozen code's bias with the motional arm removed and C0 kept,
 integrates the noise at the buffer's first stage over 25 MHz plus and minus
 12 kHz to 20 MHz, counts half of it as phase and divides by the slope of a
-0.5 Vpp sine carried to that node.
+0.5 Vpp sine carried to that node. The second jitter figure counts only the
+noise that reaches XOUT, so the difference is the buffer's own share.
 
-Mismatch was run at tt only, with fixed seeds, as the specification's
-mismatch rows ask. Over 8 samples of the search (``signoff sim
-signoff/nevtal.toml calibrated --corner tt``, schematic), the frozen code was
-11 or 12 and the XOUT amplitude 0.691 to 0.733 Vpp; power 0.412 to 0.437 mW,
-jitter 0.692 to 0.700 ps, crystal drive 32.2 to 35.9 uW at the frozen code
-and 44.7 to 45.6 uW in reset, AMP_LO trip 0.679 to 0.704 Vpp and AMP_HI trip
-0.818 to 0.842 Vpp at XOUT. Over 10 samples of the buffer at 0.5 Vpp
-(``signoff sim signoff/nevtal.toml duty --corner tt``, schematic), the duty
-cycle was 51.17 to 51.83 %. The search with mismatch at ss_cold and ff_cold
-has not been run.
+AMP_LO's trips are given twice. The detector bench drives XOUT with a pure
+sine through 10 kohm and 15.5 pF and ramps its amplitude, once at 6.7 mV/us
+and once ten times slower across the lower threshold. The slower ramp moves
+the rise by -1.3 to -1.9 % and the fall by +2.3 to +2.9 % against the faster
+one, so its hysteresis of 1.3 to 2.1 % is the static figure a settling
+envelope meets. The calibrated bench reads the trips on the oscillating core
+while its drive ramps in about 12 us, faster than the 3.4 us self-bias of XIN
+settles. Its fall lies 4 to 21 % below the detector bench's static fall. The
+cause is not isolated, so the frozen amplitude's margin is taken against the
+static fall: 9.6 % at tt, 13.6 % at ss_hot, 18.0 % at ss_cold and 7.1 % at
+ff_cold. The disagreement is listed as open (amp_lo_fall_search), and so is
+AMP_LO's extra pulse at each slow-ramp trip (amp_lo_chatter), because the
+lower comparator's hysteresis of about 2 mV at VPK lies below the detector's
+4 mV pp ripple.
 
-7. Curves
+Mismatch runs at tt in CI, with fixed seeds, as the specification's mismatch
+rows ask. Over its 8 samples of the search (``signoff sim signoff/nevtal.toml
+calibrated --corner tt``), the frozen code was 11 or 12 and the XOUT
+amplitude 0.694 to 0.742 Vpp; power 0.397 to 0.430 mW, jitter 0.458 to
+0.465 ps, crystal drive 32.0 to 36.4 uW at the frozen code and 44.5 to
+46.1 uW in reset, and AMP_HI trip 0.823 to 0.841 Vpp at XOUT. Over 10 samples
+of the buffer at 0.5 Vpp (``signoff sim signoff/nevtal.toml duty --corner
+tt``), the duty cycle was 50.67 to 51.14 %.
+
+The same fixed seeds were run at the extreme corners by ``make
+mismatch-corners`` (8 samples of the search and 10 of the buffer at 0.5 Vpp
+at ss_cold and ff_cold). Every row was met. The spread over the samples is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Frozen code
+     - 11 to 12
+     - 10 to 11
+     -
+   * - XOUT amplitude, frozen code
+     - 0.656 to 0.712 Vpp
+     - 0.717 to 0.751 Vpp
+     - 0.5 to 0.9 Vpp
+   * - Jitter, .noise estimate
+     - 0.432 to 0.437 ps
+     - 0.411 to 0.419 ps
+     - <= 1 ps
+   * - Power, both rails
+     - 0.280 to 0.299 mW
+     - 0.472 to 0.506 mW
+     -
+   * - Crystal drive, held in reset
+     - 53.0 to 55.3 uW
+     - 43.8 to 45.3 uW
+     - <= 100 uW
+   * - AMP_HI trip at XOUT
+     - 0.785 to 0.815 Vpp
+     - 0.853 to 0.872 Vpp
+     -
+   * - Duty cycle, XOUT 0.5 Vpp
+     - 50.74 to 51.15 %
+     - 50.89 to 51.36 %
+     - 45 to 55 %
+
+The corner crossings that the specification's ranges allow, run by ``make
+crossings``, are reported in doc/crossings.rst. Every row was met there.
+
+7. Layout
+---------
+
+The core, the DAC and the buffer are drawn, each by one KLayout script in
+layout/ with the kit's PCells (``make layout`` writes build/layout/CELL.gds).
+The load capacitors, the bias, the detector, the comparators and the top
+level are not drawn yet; their wiring is still estimated. The figures below
+come from ``signoff run signoff/CELL.toml`` on each block, which passed DRC
+with no error and LVS with a match. The device count is that of the
+extracted netlist, in which Magic gives every gate finger, resistor segment
+and MIM plate its own device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 44
+
+   * - Block
+     - Area
+     - Devices, schematic / extracted
+     - Wiring capacitance
+     - Matching
+   * - xo_core
+     - 37,110 um2
+     - 13 / 66
+     - 2,467 fF
+     - NMOS and PMOS of the stack interdigitated in five blocks (6 PMOS, 6
+       NMOS, 12 PMOS, 6 NMOS, 6 PMOS fingers); the 1 to 4 mirror in a row
+       S S D S S about its diode
+   * - idac
+     - 1,219 um2
+     - 36 / 66
+     - 160 fF
+     - 31 units in a 3 by 11 common-centroid array, each bit's units
+       symmetric about the centre, with 30 dummies around them inside a
+       substrate ring; the five source switches beside it
+   * - clkbuf
+     - 13,044 um2
+     - 16 / 38
+     - 635 fF
+     - none needed; the coupling MIM's bottom plate is on XOUT
+
+Most of the core's area is its bypass at VP: 20 thick-oxide MOS fingers of
+34 um by 29 um under four 74 um MIM plates, about 120 pF. Most of its wiring
+capacitance lies across that bypass and adds to it, and most of the buffer's
+lies across its 40 pF and 12 pF capacitors. The DAC's array, by bit, is
+given below by bit (D is a dummy).
+
+.. code-block:: text
+
+     D D D D D D D D D D D
+   D 4 3 4 2 4 3 4 2 4 3 4 D
+   D D 4 3 4 1 0 1 4 3 4 D D
+   D 4 3 4 2 4 3 4 2 4 3 4 D
+     D D D D D D D D D D D
+
+Two of the kit's rules are also measured by layout/rules.py on every drawn
+block: every part of an N+ area outside a well within 20 um of a substrate
+tie (LU.b), and the space beside wide metal. Both counts are zero (rules
+bench in CI).
+
+.. image:: img/layout_xo_core.png
+
+.. image:: img/layout_idac.png
+
+.. image:: img/layout_clkbuf.png
+
+The pictures are drawn from the GDS files by doc/layout_plots.py (``make
+layout-plots``).
+
+8. Curves
 ---------
 
 The whole-circuit run at tt is shown below. The motional arm starts at about
 0.75 Vpp at XOUT, AMP_LO is already high, START loads code 31, the search
 clears bit 4 after the shortened blanking and wait, and AMP_LO high keeps it
-cleared (run ``signoff sim signoff/nevtal.toml system --corner tt``,
-schematic).
+cleared (the system run at tt of the CI run of section 6, with the core, DAC
+and buffer extracted).
 
 .. image:: img/system_tt.png
 
 The large-signal negative resistance seen by the motional arm at each trial
 code of the search at tt is shown below. The steady amplitude of a code is
-where its curve crosses the 50 ohm line (run ``signoff sim
-signoff/nevtal.toml calibrated --corner tt --samples 0``, schematic).
+where its curve crosses the 50 ohm line (the calibrated run at tt of the
+same CI run).
 
 .. image:: img/search_tt.png
 
-Both plots are made by doc/plots.py (``make plots``, which needs matplotlib).
+Both plots are made by doc/plots.py (``make plots`` draws them from the run
+folders of ``make sim``; it needs matplotlib).
 
-8. Open items
+9. Open items
 -------------
 
 The items below are not characterised yet, and each is listed in
 signoff/pending.
 
-- Extracted figures: the core, DAC and buffer are not drawn.
+- Layouts of the bias, the load capacitors, the detector, the comparators
+  and the top level, whose wiring is still estimated.
 - Power-up time and the model's agreement with the transistors: the
   Verilog-A model is not built.
 - The calibration logic through the kit's OpenROAD flow.
-- The ESR range, reset held until the amplitude settles, a full start-up from
-  noise, the search with mismatch at ss_cold and ff_cold, and the corner
-  crossings.
+- The ESR range, reset held until the amplitude settles, and a full start-up
+  from noise.
+- AMP_LO's extra pulse at a slow-ramp trip, and its fall on the search
+  bench's drive ramp (section 6).

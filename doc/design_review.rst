@@ -138,14 +138,15 @@ The findings are listed below.
      - The buffer's input carries 0.46 of XOUT (1 pF into about 1.1 pF), so
        its own noise doubles at XOUT and makes 73 % of the jitter estimate.
      - medium
-     - 2.65 pF coupling and a 24 um by 72 um input stage, coupling gain 0.73
-       to 0.80. .noise then showed the reference leg's noise copied twentyfold
+     - 2.65 pF coupling and a 24 um by 72 um input stage, coupling gain 0.76
+       to 0.82 on the extracted buffer (bufloop bench, CI run). .noise then showed the reference leg's noise copied twentyfold
        into the stage's source, so a 200 kohm and 12 pF filter sits before
        the source's gate and the source's bypass grew to 40 pF. Notes
        buffer-coupling-gain and buffer-reference-noise.
-     - jitter row at every corner. The calibrated bench prints the estimate
-       from the noise at XOUT alone (jitter_xout_ps) and the whole
-       (jitter_ps).
+     - jitter row at every corner: 0.458, 0.521, 0.433 and 0.411 ps at tt,
+       ss_hot, ss_cold and ff_cold in the CI run, and 0.402 mW at tt against
+       0.433 mW before. The calibrated bench prints the estimate from the noise at XOUT
+       alone (jitter_xout_ps) and the whole (jitter_ps).
    * - 12
      - The detector bench runs in no configuration, and the AMP_LO trip that
        the calibrated bench printed came from the first code's sweep.

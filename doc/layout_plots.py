@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech",
                           "klayout", "tech", "sg13g2.lyp")
-PIXELS     = 900
+PIXELS     = 600
 
 
 def render(gds, png, bounds):

@@ -40,8 +40,8 @@ def system_plot(folder):
               label="AMP_LO")
     flag.set_ylabel("AMP_LO (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Whole circuit at tt (schematic): flag, then the first "
-                  "search step", fontsize=9)
+    top.set_title("Whole circuit at tt (core, DAC, buffer extracted): flag, "
+                  "then the first search step", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "system_tt.png", dpi=110)
     plt.close(figure)
@@ -57,7 +57,7 @@ def search_plot(folder):
     axes.axhline(calibrated.ESR, color="black", linewidth=0.8)
     axes.set_xlabel("XOUT amplitude (Vpp)")
     axes.set_ylabel("negative resistance (ohm)")
-    axes.set_title("Large-signal negative resistance at tt (schematic), "
+    axes.set_title("Negative resistance at tt (core, DAC, buffer extracted), "
                    "50 ohm ESR line", fontsize=9)
     handles, labels = axes.get_legend_handles_labels()
     unique = dict(zip(labels, handles))

@@ -20,27 +20,31 @@ The block diagram shows the signal path and the supplies.
 
 ## 1. Results
 
-The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C). Every figure comes from the schematic: no block is drawn yet, so no figure is from an extracted layout. Each names the `signoff sim` run that made it.
+The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C), from one CI run of `make test`. The core, the DAC and the buffer are drawn and were simulated as extracted from their layouts; the bias, the load capacitors, the detector, the comparators and the top level's nets are schematics with estimated wire loads, so signoff labels the rows "met on the schematic". Each figure names the `signoff sim` run that gives it alone.
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
-| Negative resistance at 25 MHz, full code | 392 ohm | at least 250 ohm | `signoff sim signoff/nevtal.toml negres --corner tt` |
-| DAC smallest step at a major carry | 0.970 LSB | at least 0.5 LSB (project row) | same |
-| Frozen code | 12 | | `signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0` |
-| XOUT amplitude at the frozen code | 0.729 Vpp | 0.5 to 0.9 Vpp | same |
-| Power, both rails | 0.433 mW | at most 2 mW (stretch 1 mW) | same |
-| Jitter, 12 kHz to 20 MHz, .noise estimate | 0.699 ps | at most 1 ps | same |
-| Crystal drive held in reset (code 15) | 44.8 uW | at most 100 uW (project row) | same |
-| XOUT amplitude, 8 mismatch samples | 0.691 to 0.733 Vpp | 0.5 to 0.9 Vpp | `signoff sim signoff/nevtal.toml calibrated --corner tt` |
-| Duty cycle at XOUT 0.5 and 0.9 Vpp | 51.40 and 50.02 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt --samples 0` |
-| Duty cycle at 0.5 Vpp, 10 mismatch samples | 51.17 to 51.83 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt` |
-| Buffer loop phase margin | 119.1 deg | at least 60 deg | `signoff sim signoff/nevtal.toml bufloop --corner tt` |
-| Buffer input settling after VDDD | 9.12 us | at most 20 us | `signoff sim signoff/nevtal.toml startup --corner tt` |
-| Core bias settling after VDDA, full code | 8.38 us | at most 1000 us | same |
+| Negative resistance at 25 MHz, full code | 396 ohm | at least 250 ohm | `signoff sim signoff/nevtal.toml negres --corner tt` |
+| DAC smallest step at a major carry | 0.982 LSB | at least 0.5 LSB (project row) | same |
+| Frozen code | 11 | | `signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0` |
+| XOUT amplitude at the frozen code | 0.697 Vpp | 0.5 to 0.9 Vpp | same |
+| Power, both rails | 0.402 mW | at most 2 mW (stretch 1 mW) | same |
+| Jitter, 12 kHz to 20 MHz, .noise estimate | 0.458 ps | at most 1 ps | same |
+| Crystal drive held in reset (code 15) | 45.0 uW | at most 100 uW (project row) | same |
+| XOUT amplitude, 8 mismatch samples | 0.694 to 0.742 Vpp | 0.5 to 0.9 Vpp | `signoff sim signoff/nevtal.toml calibrated --corner tt` |
+| Duty cycle at XOUT 0.5 and 0.9 Vpp | 50.95 and 50.25 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt --samples 0` |
+| Duty cycle at 0.5 Vpp, 10 mismatch samples | 50.67 to 51.14 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt` |
+| Buffer loop phase margin | 106.9 deg | at least 60 deg | `signoff sim signoff/nevtal.toml bufloop --corner tt` |
+| Buffer input settling after VDDD | 15.58 us | at most 20 us | `signoff sim signoff/nevtal.toml startup --corner tt` |
+| Core bias settling after VDDA, full code | 8.24 us | at most 1000 us | same |
+| Detector gain | 0.740 | at least 0.7 (project row) | `signoff sim signoff/nevtal.toml detector --corner tt` |
+| AMP_LO hysteresis at XOUT, slow ramp | 1.82 % | 0.5 to 3 % (project row) | same |
 | Code steps, whole circuit with the logic | 2 | at least 1 | `signoff sim signoff/nevtal.toml system --corner tt` |
-| Clock, whole circuit | 24.991 MHz | 24.9 to 25.1 MHz | same |
-| Envelope growth at full code | 4.34 % | above 0.1 % (project row) | same |
+| Clock, whole circuit | 24.990 MHz | 24.9 to 25.1 MHz | same |
+| Envelope growth at full code | 4.38 % | above 0.1 % (project row) | same |
 | Logic testbench failures and unknown outputs | 0 and 0 | 0 | `signoff sim signoff/nevtal.toml rtl` |
+
+Each drawn block also has its own configuration, signoff/xo_core.toml, signoff/idac.toml and signoff/clkbuf.toml, which ends SIGNOFF PASS: DRC with no error, LVS with a match, and one row on the extracted block (the core's negative resistance from a bench current, 317 ohm at ss_hot and 404 ohm at tt; the DAC's smallest step, 1.007 to 1.019 LSB; the buffer's duty cycle at 0.5 Vpp, 50.93 to 51.17 %).
 
 The figures at the other corners are in the datasheet, doc/datasheet.rst. Every row that is not met or not built yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst.
 
@@ -53,9 +57,11 @@ Two commands set up a fresh machine. The first installs what the project uses an
 make sim
 ```
 
-`.ci/run` installs its apt and pip packages, then calls `make test`, which runs the pytest tests of the measurement code and then `signoff run` on every configuration in signoff/; the Icarus testbench of the calibration logic runs there as the rtl bench (`make rtl-test`). It ends by printing signoff/pending. `make plots` redraws the datasheet's curves from the runs of `make sim`; it needs matplotlib, which the tests do not use and `.ci/run` does not install.
+`.ci/run` installs its apt and pip packages, then calls `make test`, which runs the pytest tests of the measurement code and then `signoff run` on every configuration in signoff/; the Icarus testbench of the calibration logic runs there as the rtl bench (`make rtl-test`). It ends by printing signoff/pending. `make plots` redraws the datasheet's curves from the runs of `make sim`; it needs matplotlib, which the tests do not use and `.ci/run` does not install. `make layout` writes the drawn blocks' GDS files, and `make layout-plots` their pictures.
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
+Two recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, and `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml. Their results are in doc/datasheet.rst (section 6) and doc/crossings.rst. Both go on after a missed row and fail at the end.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog, KLayout (the program for the layout scripts and its Python module for the rule check), Magic and Netgen for signoff's DRC, LVS and extraction, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
 
 ## 3. Layout of the project
 
@@ -64,9 +70,10 @@ The sources are arranged as given below.
 | Folder | Content |
 |---|---|
 | design/ | one hand-written SPICE subcircuit a block, and the top level nevtal.sp |
+| layout/ | one KLayout script a drawn block (xo_core, idac, clkbuf) and the own rule check rules.py |
 | rtl/ | calibration logic nevtal_cal, its d_cosim wrapper and its Icarus testbench |
 | bench/ | ngspice decks, the crystal model and the Python benches |
 | nevtal/ | measurement code (phasors, crossings, negative resistance, jitter) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests and planted faults |
-| doc/ | design review, CPU times and design notes |
+| doc/ | datasheet, design review, corner crossings, CPU times and design notes |

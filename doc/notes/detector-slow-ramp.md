@@ -5,3 +5,7 @@
 **Cause.** The thresholds move with VDDA and the corner by more than the fixed range allowed. At ff_cold the step from zero to the ramp's lower end lifted the peak detector's output past the threshold for about a microsecond.
 
 **Fix.** The slow ramp runs from 3 % below the fast ramp's fall to 3 % above its rise, set in the control block once the fast ramp has run, and its trips are measured only after the ramp starts.
+
+**Seen at a crossing.** The first run of ``make crossings`` gave a slow hysteresis of -8.2 % at ff_wcs_cold, a miss of the amp_lo_hysteresis row. AMP_LO had risen and fallen again within 20 ns on the way up, and that fall was read as the trip.
+
+**Fix.** The fall is now the first one after the ramp's top, and the bench counts AMP_LO's edges on the slow ramp (lo_edges_slow), so the chatter is reported instead of hidden. The chatter itself is open.

@@ -148,7 +148,10 @@ The longest run, the search at ss_hot, stays within its 30-minute limit, and
 the whole run took 28.0 minutes of wall time and 177 minutes of user CPU time
 (spec check 1603 s, planted faults 12 s), against 20.4 minutes on the
 schematic. It ended SIGNOFF PASS on the three drawn blocks and SIGNOFF OPEN
-on signoff/nevtal.toml.
+on signoff/nevtal.toml. A second ``.ci/run`` on a fresh clone with an empty
+HOME, with the machine to itself and the same sources, took 23.0 minutes of
+wall time and 164 minutes of user CPU time (spec check 1305 s, planted
+faults 12 s), with the same verdicts and the lock passing.
 
 The duty bench took 20 ps steps over its 9 us run, 450,000 points for each
 amplitude. With steps of at most 100 ps the duty cycle moved by 0.04 % at

@@ -12,8 +12,7 @@ space    := $(empty) $(empty)
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: all rtl layout sim mismatch-corners crossings plots layout-plots test pytest \
-        rtl-test \
-        signoff clean
+        rtl-test signoff clean
 
 all: rtl layout
 

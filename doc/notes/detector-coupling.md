@@ -8,4 +8,4 @@
 
 **Seen again.** Once the detector bench ran at every corner, the gain was 0.698 at ss_hot with 1 pF, and 0.717 at tt.
 
-**Fix.** 1.5 pF coupling (a 32 um square MIM) raises the divider to 0.94 and the gain to 0.715 at ss_hot and 0.740 at tt. The lower and upper ladder steps grew by the same 2.8 %, so the trips at XOUT stay where they were (AMP_LO rising at 0.657 Vpp at tt against 0.659 Vpp).
+**Fix.** 1.5 pF coupling (a 32 um square MIM) raises the divider to 0.94 and the gain to 0.715 at ss_hot and 0.740 at tt (detector bench, schematic, in the CI run). The lower and upper ladder steps grew by the same 2.8 %, so the trips at XOUT stay where they were (AMP_LO rising at 0.657 Vpp at tt against 0.659 Vpp).

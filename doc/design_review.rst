@@ -8,9 +8,9 @@ Design review
 The plan was reviewed by hand before any circuit was drawn. Findings 1 to 10
 come from the first review of the architecture (Design review of the
 architecture, sections 1 to 10). Cases R2-1 to R2-3 come from a second review
-of the plan and the specification, also by reading. Findings 11 to 14 come
-from the review of the first cut and of the plan for the layouts (Design
-review of the architecture, sections 11 to 14). Each row gives the failing
+of the plan and the specification, also by reading. Findings 11 to 18 come
+from the review of the first cut and of the plan for the layouts, the model
+and the logic (Design review of the architecture, sections 11 to 18). Each row gives the failing
 case, its severity, the fix taken and the test or run that covers it. A
 figure quoted here names the run that made it; every such run is on the
 schematic at the typical corner unless stated.
@@ -179,3 +179,31 @@ The findings are listed below.
        and is rebuilt with ``make layout``.
      - The planted fault must fail negative_resistance in CI (200.8 ohm at
        ss_hot on the extracted core, by ``signoff sim`` on a patched copy).
+   * - 15
+     - A code frozen at ss_cold falls below AMP_LO's fall when the die warms
+       to 105 C, and the watchdog drops VALID while the clock is good.
+     - medium
+     - The watchdog is to raise the code without dropping VALID.
+     - Not covered yet: the logic still drops VALID, and the Icarus case
+       with AMP_LO falling in FROZEN is not written. Listed in
+       signoff/pending.
+   * - 16
+     - With VALID held, a lost oscillation climbs the code to 31 over
+       152 ms, and a returning VDDA meets a code above the window.
+     - high
+     - At most two watchdog raises above the searched result, then VALID
+       clears and the logic returns to START.
+     - Not covered yet: the logic and its Icarus cases are not changed.
+       Listed in signoff/pending.
+   * - 17
+     - frozen_ms read at VALID misses a later change of the code.
+     - medium
+     - frozen_ms is the last change of CODE while VALID is high.
+     - Not covered yet: the model bench is not built.
+   * - 18
+     - The planted model fault cannot be caught if the model bench prints
+       nothing.
+     - medium
+     - The model bench prints its figures in every case.
+     - Not covered yet: the model bench and its planted fault are not built
+       (fault_model_figure in signoff/pending).

@@ -151,7 +151,9 @@ schematic. It ended SIGNOFF PASS on the three drawn blocks and SIGNOFF OPEN
 on signoff/nevtal.toml. A second ``.ci/run`` on a fresh clone with an empty
 HOME, with the machine to itself and the same sources, took 23.0 minutes of
 wall time and 164 minutes of user CPU time (spec check 1305 s, planted
-faults 12 s), with the same verdicts and the lock passing.
+faults 12 s), with the same verdicts and the lock passing. A third, after the two
+duty benches came to share their measurement deck, took 22.3 minutes and
+159 minutes of user CPU time (spec check 1268 s), with the same verdicts.
 
 The duty bench took 20 ps steps over its 9 us run, 450,000 points for each
 amplitude. With steps of at most 100 ps the duty cycle moved by 0.04 % at

@@ -25,6 +25,7 @@ module nevtal_cal (
     localparam logic [COUNT_WIDTH-1:0] BLANK_CYCLES    = 14'd512;
     localparam logic [COUNT_WIDTH-1:0] TIMEOUT_CYCLES  = 14'd8192;
     localparam logic [COUNT_WIDTH-1:0] WATCHDOG_CYCLES = 14'd8000;
+    localparam logic [COUNT_WIDTH-1:0] CHECK_CYCLES    = 14'd2000;
     localparam logic [COUNT_WIDTH-1:0] SHORT_CYCLES    = 14'd16;
 
     // Half code in reset, so a held reset cannot overdrive the crystal
@@ -78,6 +79,7 @@ module nevtal_cal (
     logic [COUNT_WIDTH-1:0] bit_end;
     logic [COUNT_WIDTH-1:0] bit_cycles;
     logic [2:0]             bit_index;
+    logic                   checking;
 
     always_comb begin
         case (bit_index)
@@ -92,19 +94,30 @@ module nevtal_cal (
     // Each end value is the count on the last cycle of its wait
     assign blank_end    = (WAIT_SHORT ? SHORT_CYCLES : BLANK_CYCLES)    - 14'd1;
     assign timeout_end  = (WAIT_SHORT ? SHORT_CYCLES : TIMEOUT_CYCLES)  - 14'd1;
-    assign watchdog_end = (WAIT_SHORT ? SHORT_CYCLES : WATCHDOG_CYCLES) - 14'd1;
+    assign watchdog_end = (WAIT_SHORT ? SHORT_CYCLES
+                           : checking ? CHECK_CYCLES : WATCHDOG_CYCLES) - 14'd1;
     assign bit_end      = (WAIT_SHORT ? SHORT_CYCLES : bit_cycles)      - 14'd1;
 
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
 
+    // A code whose steady amplitude lies inside AMP_LO's hysteresis is kept
+    // while its envelope falls from the trial above, but cannot raise AMP_LO
+    // again once the last trial has dropped it. The first watchdog period
+    // after the freeze is therefore the check period (about four envelope
+    // time constants), until AMP_LO has been seen high or the code was raised.
+
     logic [1:0]             state;
     logic [COUNT_WIDTH-1:0] count;
     logic [4:0]             code;
     logic                   valid;
     logic                   fail;
+    logic [1:0]             raises;
+    logic                   flag_seen;
     logic [4:0]             decided;
+
+    assign checking = !flag_seen && raises == 2'd0;
 
     // Trial bit set again when the amplitude flag is low
     assign decided = amp_lo ? code : code | (5'd1 << bit_index);
@@ -117,6 +130,8 @@ module nevtal_cal (
             bit_index <= 3'd4;
             valid     <= 1'b0;
             fail      <= 1'b0;
+            raises    <= 2'd0;
+            flag_seen <= 1'b0;
         end else begin
             case (state)
                 RESET: begin
@@ -145,9 +160,11 @@ module nevtal_cal (
                     if (count >= bit_end) begin
                         count <= '0;
                         if (bit_index == 3'd0) begin
-                            state <= FROZEN;
-                            code  <= decided;
-                            valid <= 1'b1;
+                            state  <= FROZEN;
+                            code   <= decided;
+                            valid     <= 1'b1;
+                            raises    <= 2'd0;
+                            flag_seen <= 1'b0;
                         end else begin
                             code      <= decided & ~(5'd1 << (bit_index - 3'd1));
                             bit_index <= bit_index - 3'd1;
@@ -157,15 +174,24 @@ module nevtal_cal (
                     end
                 end
 
-                // Watchdog for a code frozen below the window
+                // Watchdog for a code frozen low or a later drift. A third low
+                // period means the oscillation is lost, and the search restarts
+                // to avoid climbing to a code that overdrives a returning crystal.
                 FROZEN: begin
                     if (amp_lo) begin
-                        count <= '0;
-                        valid <= 1'b1;
+                        count     <= '0;
+                        flag_seen <= 1'b1;
                     end else if (count >= watchdog_end) begin
                         count <= '0;
-                        valid <= 1'b0;
-                        if (code != FULL_CODE) code <= code + 5'd1;
+                        if (raises == 2'd2) begin
+                            state <= START;
+                            code  <= FULL_CODE;
+                            valid <= 1'b0;
+                        end else begin
+                            // Counted at full code too, so the loss still ends it
+                            raises <= raises + 2'd1;
+                            if (code != FULL_CODE) code <= code + 5'd1;
+                        end
                     end else begin
                         count <= count + 14'd1;
                     end

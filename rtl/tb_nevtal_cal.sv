@@ -10,10 +10,31 @@ module tb_nevtal_cal;
     // Bench constants
     // -------------------------------------------------------------------------
 
-    localparam real CLOCK_NS     = 1000.0;
-    localparam real THRESHOLD_LO = 0.66;   // Vpp at XOUT
-    localparam real THRESHOLD_HI = 0.82;   // Vpp at XOUT
-    localparam int  LONG_TIMEOUT = 20000;  // cycles
+    localparam real CLOCK_NS       = 1000.0;
+    localparam real THRESHOLD_LO   = 0.66;    // Vpp at XOUT
+    localparam real THRESHOLD_HI   = 0.82;    // Vpp at XOUT
+    localparam int  LONG_TIMEOUT   = 20000;   // cycles
+    localparam int  WATCHDOG       = 8000;    // cycles at full waits
+    localparam real POWER_UP_MS    = 15.0;    // specification's power-up limit
+
+    // -------------------------------------------------------------------------
+    // Oscillator model at tt
+    // -------------------------------------------------------------------------
+
+    // Steady XOUT amplitude (Vpp) and envelope time constant of the core
+    // model at tt, as printed by the model bench (model_pp_code_N and
+    // model_tau_us_code_11), linear between the codes. Each case scales the
+    // curve so that its target is the lowest code above AMP_LO's threshold,
+    // so the curve's shape counts and its unit does not.
+    localparam real STEADY_AT_0    = 0.0;
+    localparam real STEADY_AT_8    = 0.5814;
+    localparam real STEADY_AT_16   = 0.8074;
+    localparam real STEADY_AT_24   = 0.9606;
+    localparam real STEADY_AT_31   = 1.0428;
+
+    // Envelope time constants near equilibrium
+    localparam real TAU_NEAR_US    = 455.0;   // 50 ohm crystal, model at tt
+    localparam real TAU_SLOW_US    = 1800.0;  // 15 ohm crystal
 
     // -------------------------------------------------------------------------
     // DUT
@@ -37,25 +58,57 @@ module tb_nevtal_cal;
     // Behavioural oscillator
     // -------------------------------------------------------------------------
 
-    // Steady amplitude is gain * CODE; the envelope is first order
+    function automatic real steady_shape(input real code);
+        real points[5];
+        int  span;
+        real lower;
+        real upper;
+
+        points = '{STEADY_AT_0, STEADY_AT_8, STEADY_AT_16, STEADY_AT_24, STEADY_AT_31};
+        if (code <= 0.0)  return points[0];
+        if (code >= 31.0) return points[4];
+        span  = (code >= 24.0) ? 3 : $rtoi(code / 8.0);
+        lower = 8.0 * span;
+        upper = (span == 3) ? 31.0 : lower + 8.0;
+        return points[span] + (points[span + 1] - points[span]) * (code - lower) / (upper - lower);
+    endfunction
+
+    // Scale that puts the target just above the lower threshold
+    function automatic real placing(input int target);
+        return THRESHOLD_LO / steady_shape(target - 0.5);
+    endfunction
+
+    function automatic int lowest_code(input real curve_scale);
+        for (int code = 0; code < 32; code++)
+            if (curve_scale * steady_shape(code) > THRESHOLD_LO) return code;
+        return 32;
+    endfunction
+
+    // First-order envelope towards the steady amplitude of CODE
     bit  use_model = 1'b0;
     bit  powered = 1'b0;
-    real gain = 0.0;
-    real tau_us = 610.0;
+    real scale = 0.0;
+    real tau_us = TAU_NEAR_US;
     real amplitude = 0.0;
 
     // Forced comparator outputs for the sequence cases
     bit  forced_lo = 1'b0;
     bit  forced_hi = 1'b0;
 
+    // AMP_LO falls this fraction below its rise
+    real lo_hysteresis = 0.0;
+    bit  lo_state = 1'b0;
+
     // Update on the falling edge to stay clear of the sampling edge
     always @(negedge CAL_CLK) begin
         real steady;
-        steady = powered ? gain * CODE : 0.0;
+        steady = powered ? scale * steady_shape(CODE) : 0.0;
         amplitude = amplitude + (steady - amplitude) * (1.0 - $exp(-CLOCK_NS / 1000.0 / tau_us));
+        if (amplitude > THRESHOLD_LO) lo_state = 1'b1;
+        else if (amplitude < THRESHOLD_LO * (1.0 - lo_hysteresis)) lo_state = 1'b0;
     end
 
-    assign AMP_LO = use_model ? (amplitude > THRESHOLD_LO) : forced_lo;
+    assign AMP_LO = use_model ? lo_state : forced_lo;
     assign AMP_HI = use_model ? (amplitude > THRESHOLD_HI) : forced_hi;
 
     // -------------------------------------------------------------------------
@@ -85,10 +138,39 @@ module tb_nevtal_cal;
         end
     end
 
-    function automatic int lowest_code(input real step);
-        for (int code = 0; code < 32; code++)
-            if (step * code > THRESHOLD_LO) return code;
-        return 32;
+    // Record of the frozen state, updated before the cases sample
+    int         now = 0;            // CAL_CLK cycles
+    int         supply_at = 0;
+    int         valid_at = -1;
+    int         frozen_at = -1;     // last cycle with VALID high and a new CODE
+    int         valid_falls = 0;
+    int         top_code = -1;      // highest and lowest CODE while VALID is high
+    int         bottom_code = 32;
+    logic [4:0] last_code;
+    logic       last_valid = 1'b0;
+
+    always @(posedge CAL_CLK) begin
+        #0.5;
+        now++;
+        if (VALID === 1'b1 && last_valid !== 1'b1 && valid_at < 0) valid_at = now;
+        if (VALID === 1'b1 && (last_valid !== 1'b1 || CODE !== last_code)) frozen_at = now;
+        if (VALID !== 1'b1 && last_valid === 1'b1) valid_falls++;
+        if (VALID === 1'b1 && int'(CODE) > top_code)    top_code = CODE;
+        if (VALID === 1'b1 && int'(CODE) < bottom_code) bottom_code = CODE;
+        last_code  = CODE;
+        last_valid = VALID;
+    end
+
+    task automatic clear_record();
+        valid_at    = -1;
+        frozen_at   = -1;
+        valid_falls = 0;
+        top_code    = -1;
+        bottom_code = 32;
+    endtask
+
+    function automatic real since_supply_ms(input int cycle);
+        return (cycle - supply_at) * CLOCK_NS / 1.0e6;
     endfunction
 
     task automatic cycles(input int count);
@@ -270,6 +352,7 @@ module tb_nevtal_cal;
     task automatic case_watchdog_short();
         int low_cycles;
         case_sequence(21, 1'b1);
+        clear_record();
 
         // A short dip must not raise the code
         follow_code = 1'b0;
@@ -283,9 +366,23 @@ module tb_nevtal_cal;
         forced_lo = 1'b1;
         cycles(4);
 
-        // Flag lost: code climbs to the new target
-        lo_from = 24;
+        // Flag lost: two raises with VALID held
+        lo_from = 23;
         follow_code = 1'b1;
+        low_cycles = 0;
+        while (CODE == 5'd21 && low_cycles < 100) begin
+            cycles(1);
+            low_cycles++;
+        end
+        check(low_cycles >= 16 && low_cycles <= 19,
+              $sformatf("code rose %0d cycles after the flag, expected 16 to 19", low_cycles));
+        check(CODE == 5'd22 && VALID, $sformatf("watchdog code %0d VALID %b, expected 22 and 1", CODE, VALID));
+        cycles(60);
+        check(CODE == 5'd23 && VALID && valid_falls == 0,
+              $sformatf("watchdog ended at %0d, VALID %b, VALID fell %0d times", CODE, VALID, valid_falls));
+
+        // No flag at any code: the third period restarts
+        lo_from = 40;
         low_cycles = 0;
         while (VALID && low_cycles < 100) begin
             cycles(1);
@@ -293,14 +390,48 @@ module tb_nevtal_cal;
         end
         check(low_cycles >= 16 && low_cycles <= 19,
               $sformatf("VALID fell %0d cycles after the flag, expected 16 to 19", low_cycles));
-        check(CODE == 5'd22, $sformatf("watchdog code %0d, expected 22", CODE));
-        cycles(60);
-        check(CODE == 5'd24 && VALID, $sformatf("watchdog ended at %0d, VALID %b", CODE, VALID));
+        check(top_code == 23, $sformatf("code reached %0d with VALID high, expected at most 23", top_code));
+        check(CODE == 5'd31 && !VALID && !FAIL,
+              $sformatf("after the loss code %0d VALID %b FAIL %b, expected 31, 0 and 0", CODE, VALID, FAIL));
+        cycles(20);
+        check(CODE == 5'd31 && !VALID && FAIL, "START after the loss gave no timeout");
 
-        // No flag at any code: saturates at 31
+        // Flag back: a fresh search
+        lo_from = 23;
+        low_cycles = 0;
+        while (!VALID && low_cycles < 200) begin
+            cycles(1);
+            low_cycles++;
+        end
+        check(VALID && CODE == 5'd23 && !FAIL,
+              $sformatf("search after the loss froze at %0d, VALID %b FAIL %b", CODE, VALID, FAIL));
+
+        // The new freeze gets its own two raises
+        clear_record();
+        lo_from = 25;
+        cycles(60);
+        check(CODE == 5'd25 && VALID && valid_falls == 0,
+              $sformatf("after the new freeze the watchdog ended at %0d, VALID %b", CODE, VALID));
+        follow_code = 1'b0;
+    endtask
+
+    // Raises stop at full code, and the third period still restarts
+    task automatic case_watchdog_top(input int target);
+        int low_cycles;
+        case_sequence(target, 1'b1);
+        clear_record();
         lo_from = 40;
-        cycles(16 * 12);
-        check(CODE == 5'd31 && !VALID, $sformatf("watchdog saturation at %0d, VALID %b", CODE, VALID));
+        follow_code = 1'b1;
+        low_cycles = 0;
+        while (VALID && low_cycles < 200) begin
+            cycles(1);
+            low_cycles++;
+        end
+        check(low_cycles >= 48 && low_cycles <= 51,
+              $sformatf("target %0d: VALID fell %0d cycles after the flag, expected 48 to 51", target, low_cycles));
+        check(top_code == 31 && bottom_code == target,
+              $sformatf("target %0d: code from %0d to %0d with VALID high", target, bottom_code, top_code));
+        check(CODE == 5'd31 && !VALID, $sformatf("target %0d: after the loss code %0d VALID %b", target, CODE, VALID));
         follow_code = 1'b0;
     endtask
 
@@ -316,27 +447,19 @@ module tb_nevtal_cal;
         forced_lo = 1'b0;
     endtask
 
-    // Full-length calibration of the behavioural oscillator. A slow envelope
-    // can leave the search one code low (design review, finding 3); that miss
-    // is printed, and the watchdog must then restore the code. With
-    // +strict_envelope the miss itself counts as a failure.
-    task automatic case_envelope(input real tau, input int target, input int late_cycles);
-        int taken;
+    // Reset, then supply after late_cycles, and wait for VALID
+    task automatic power_up(input real tau, input int target, input int late_cycles, output int taken);
         int fail_cycle;
-        int expected;
-        int searched;
-        int settled;
-        bit was_valid;
-        real step = THRESHOLD_LO / (target - 0.5);
 
-        expected = lowest_code(step);
         follow_code = 1'b0;
         use_model = 1'b1;
-        gain = step;
+        scale = placing(target);
         tau_us = tau;
         powered = (late_cycles == 0);
         apply_reset(1'b0);
         release_reset();
+        supply_at = now;
+        clear_record();
 
         // Supply late: FAIL must rise and START keep waiting
         fail_cycle = -1;
@@ -349,60 +472,224 @@ module tb_nevtal_cal;
                   $sformatf("FAIL after %0d cycles, expected 8192 to 8196", fail_cycle));
             check(CODE == 5'd31 && FAIL && !VALID, "START did not hold code 31 with FAIL");
             powered = 1'b1;
+            supply_at = now;
         end
 
         wait_valid(LONG_TIMEOUT, taken);
-        searched = CODE;
         check(taken > 0, "no VALID within the timeout");
         check(!FAIL, "FAIL high after calibration");
+    endtask
 
-        // Watch the frozen state over two watchdog periods
-        settled = taken;
-        was_valid = VALID;
-        for (int cycle = 1; cycle <= 20000; cycle++) begin
-            cycles(1);
-            if (VALID && !was_valid) settled = taken + cycle;
-            was_valid = VALID;
-        end
+    // Full-length calibration of the behavioural oscillator. A slow envelope
+    // can leave the search one code low (design review, finding 3), and the
+    // watchdog must then raise the code with VALID held. The power-up time is
+    // taken at the last change of CODE with VALID high, not at VALID's rise.
+    // A searched code off the lowest one above threshold, or a frozen time
+    // over the limit, is a miss. Misses of the slow envelope are listed and
+    // printed; with +strict_envelope they count as failures too.
+    task automatic case_envelope(input real tau, input int target, input int late_cycles);
+        int  taken;
+        int  expected;
+        int  searched;
+        real frozen_ms;
+        bit  miss;
+        bit  listed = (tau >= TAU_SLOW_US);
 
-        $display("case  tau %5.0f us  target %2d  supply late %5d cycles  searched %2d  final %2d  expected %2d  valid after %5.2f ms",
-                 tau, target, late_cycles, searched, CODE, expected, (settled + late_cycles) / 1000.0);
-        if (searched != expected) begin
+        power_up(tau, target, late_cycles, taken);
+        searched = CODE;
+        expected = lowest_code(scale);
+
+        // Frozen state over three watchdog periods
+        cycles(3 * WATCHDOG + 6000);
+        frozen_ms = since_supply_ms(frozen_at);
+        miss = (searched != expected) || (frozen_ms > POWER_UP_MS);
+
+        $display("case  tau %5.0f us  target %2d  supply late %5d cycles  searched %2d  final %2d  expected %2d  valid %5.2f ms  frozen %5.2f ms",
+                 tau, target, late_cycles, searched, CODE, expected, since_supply_ms(valid_at), frozen_ms);
+        if (miss) begin
             misses++;
-            $display("note  tau %0.0f us: the search froze at %0d, below the lowest code above threshold (%0d)",
-                     tau, searched, expected);
+            $display("note  tau %0.0f us target %0d: searched %0d against %0d, frozen at %0.2f ms against %0.0f ms",
+                     tau, target, searched, expected, frozen_ms, POWER_UP_MS);
         end
-        if (strict || tau < 1000.0)
-            check(searched == expected,
-                  $sformatf("tau %0.0f us: searched %0d, expected %0d", tau, searched, expected));
+        if (strict || !listed)
+            check(!miss, $sformatf("tau %0.0f us: searched %0d against %0d, frozen at %0.2f ms",
+                                   tau, searched, expected, frozen_ms));
+        check(valid_falls == 0, $sformatf("tau %0.0f us: VALID fell %0d times after the freeze", tau, valid_falls));
+        check(bottom_code == searched && top_code <= searched + 2,
+              $sformatf("tau %0.0f us: code from %0d to %0d with VALID high", tau, bottom_code, top_code));
         check(CODE == expected && VALID && !FAIL,
               $sformatf("tau %0.0f us: final code %0d VALID %b, expected %0d and 1", tau, CODE, VALID, expected));
     endtask
 
-    // Amplitude sags below the threshold after the freeze: watchdog at 8 ms
+    // The code below the target settles inside AMP_LO's 2 % hysteresis: the
+    // search keeps it while its envelope falls from the trial above, and the
+    // check period after the freeze must raise it within the power-up time.
+    task automatic case_band(input int target);
+        int  taken;
+        int  searched;
+        real frozen_ms;
+
+        lo_hysteresis = 0.02;
+        follow_code = 1'b0;
+        use_model = 1'b1;
+        tau_us = TAU_NEAR_US;
+        scale = THRESHOLD_LO * (1.0 - 0.5 * lo_hysteresis) / steady_shape(target - 1);
+        powered = 1'b1;
+        apply_reset(1'b0);
+        release_reset();
+        supply_at = now;
+        clear_record();
+        wait_valid(LONG_TIMEOUT, taken);
+        searched = CODE;
+        cycles(WATCHDOG + 4000);
+        frozen_ms = since_supply_ms(frozen_at);
+        $display("case  band at code %2d  searched %2d  final %2d  frozen %5.2f ms  VALID fell %0d times",
+                 target - 1, searched, CODE, frozen_ms, valid_falls);
+        check(CODE == target && VALID && valid_falls == 0,
+              $sformatf("band: final code %0d VALID %b, expected %0d", CODE, VALID, target));
+        check(frozen_ms <= POWER_UP_MS,
+              $sformatf("band: frozen at %0.2f ms, over %0.0f ms", frozen_ms, POWER_UP_MS));
+        lo_hysteresis = 0.0;
+    endtask
+
+    // Amplitude sags below the threshold after the freeze: one raise at 8 ms
     task automatic case_watchdog_long();
         int low_cycles;
         int frozen;
 
-        case_envelope(610.0, 12, 0);
+        case_envelope(TAU_NEAR_US, 12, 0);
         frozen = CODE;
-        gain = gain * 0.92;
+        clear_record();
+
+        // A sag that one step of the model's curve near code 12 (about 4 %)
+        // restores
+        scale = scale * 0.97;
         low_cycles = 0;
         while (AMP_LO && low_cycles < 5000) begin
             cycles(1);
             low_cycles++;
         end
         low_cycles = 0;
-        while (VALID && low_cycles < 10000) begin
+        while (CODE == frozen && low_cycles < 10000) begin
             cycles(1);
             low_cycles++;
         end
         check(low_cycles >= 8000 && low_cycles <= 8003,
-              $sformatf("VALID fell %0d cycles after the flag, expected 8000 to 8003", low_cycles));
-        check(CODE == frozen + 1, $sformatf("watchdog code %0d, expected %0d", CODE, frozen + 1));
+              $sformatf("code rose %0d cycles after the flag, expected 8000 to 8003", low_cycles));
+        check(CODE == frozen + 1 && VALID,
+              $sformatf("watchdog code %0d VALID %b, expected %0d and 1", CODE, VALID, frozen + 1));
         cycles(5000);
-        check(VALID && CODE == frozen + 1,
-              $sformatf("after the watchdog code %0d VALID %b, expected %0d and 1", CODE, VALID, frozen + 1));
+        check(VALID && CODE == frozen + 1 && AMP_LO && valid_falls == 0,
+              $sformatf("after the watchdog code %0d VALID %b, VALID fell %0d times", CODE, VALID, valid_falls));
+    endtask
+
+    // Amplitude drift after the freeze: up to two raises with VALID held, a
+    // larger drift restarts the search
+    task automatic case_drift(input real sag);
+        int taken;
+        int searched;
+        int expected;
+        int falls;
+        int length;
+
+        power_up(TAU_NEAR_US, 12, 0, taken);
+        searched = CODE;
+        cycles(2000);
+        clear_record();
+        scale = scale * sag;
+        expected = lowest_code(scale);
+
+        length = 0;
+        while (VALID && length < 3 * WATCHDOG + 2000) begin
+            cycles(1);
+            length++;
+        end
+        check(bottom_code == searched && top_code <= searched + 2,
+              $sformatf("drift x%0.2f: code from %0d to %0d with VALID high", sag, bottom_code, top_code));
+        if (expected > searched + 2) begin
+            check(!VALID && CODE == 5'd31, "drift beyond two raises did not restart the search");
+            wait_valid(LONG_TIMEOUT, taken);
+            cycles(2000);
+        end
+        falls = valid_falls;
+
+        $display("case  drift x%4.2f after the freeze  searched %2d  final %2d  expected %2d  VALID fell %0d times",
+                 sag, searched, CODE, expected, falls);
+        check(VALID && CODE == expected && !FAIL,
+              $sformatf("drift x%0.2f: code %0d VALID %b FAIL %b, expected %0d", sag, CODE, VALID, FAIL, expected));
+        check(falls == (expected > searched + 2 ? 1 : 0),
+              $sformatf("drift x%0.2f: VALID fell %0d times", sag, falls));
+    endtask
+
+    // Oscillation lost in FROZEN: two raises, then VALID falls and START
+    // waits as after a reset. With return_cycles above zero the supply comes
+    // back that many cycles after the loss and a fresh search must freeze.
+    task automatic case_loss(input int target, input int return_cycles);
+        int  taken;
+        int  searched;
+        int  expected;
+        int  lost_at;
+        int  flag_fell;
+        int  fell_at;
+        int  fail_at;
+        real frozen_ms;
+
+        power_up(TAU_NEAR_US, target, 0, taken);
+        searched = CODE;
+        expected = lowest_code(scale);
+        check(VALID && searched == expected,
+              $sformatf("loss at %0d: searched %0d, expected %0d", target, searched, expected));
+        cycles(2000);
+        clear_record();
+
+        powered = 1'b0;
+        lost_at = now;
+        while (AMP_LO && now - lost_at < 5000) cycles(1);
+        flag_fell = now;
+        while (VALID && now - flag_fell < 4 * WATCHDOG) cycles(1);
+        fell_at = now;
+        check(fell_at - flag_fell >= 3 * WATCHDOG && fell_at - flag_fell <= 3 * WATCHDOG + 3,
+              $sformatf("loss at %0d: VALID fell %0d cycles after the flag, expected %0d to %0d",
+                        target, fell_at - flag_fell, 3 * WATCHDOG, 3 * WATCHDOG + 3));
+        check(bottom_code == searched && top_code == searched + 2,
+              $sformatf("loss at %0d: code from %0d to %0d with VALID high, expected %0d to %0d",
+                        target, bottom_code, top_code, searched, searched + 2));
+        check(CODE == 5'd31 && !VALID && !FAIL,
+              $sformatf("loss at %0d: code %0d VALID %b FAIL %b after the loss, expected 31, 0 and 0",
+                        target, CODE, VALID, FAIL));
+
+        // START as after a reset, with its timeout
+        while (!FAIL && now - fell_at < 2 * WATCHDOG) cycles(1);
+        fail_at = now;
+        check(fail_at - fell_at >= 8192 && fail_at - fell_at <= 8196,
+              $sformatf("loss at %0d: FAIL %0d cycles after VALID fell, expected 8192 to 8196",
+                        target, fail_at - fell_at));
+
+        if (return_cycles == 0) begin
+            cycles(20000);
+            check(CODE == 5'd31 && !VALID && FAIL && valid_falls == 1,
+                  $sformatf("loss at %0d: START gave code %0d VALID %b FAIL %b", target, CODE, VALID, FAIL));
+            $display("case  loss at %2d  VALID fell %5.2f ms after the flag  FAIL %5.2f ms later  code %2d  VALID %b",
+                     target, (fell_at - flag_fell) * CLOCK_NS / 1.0e6, (fail_at - fell_at) * CLOCK_NS / 1.0e6,
+                     CODE, VALID);
+        end else begin
+            while (now - lost_at < return_cycles) cycles(1);
+            check(CODE == 5'd31 && !VALID && FAIL, "START did not hold code 31 with FAIL until the supply returned");
+            powered = 1'b1;
+            supply_at = now;
+            clear_record();
+            wait_valid(LONG_TIMEOUT, taken);
+            cycles(3 * WATCHDOG);
+            frozen_ms = since_supply_ms(frozen_at);
+            check(VALID && CODE == expected && !FAIL && valid_falls == 0,
+                  $sformatf("return after %0d cycles: code %0d VALID %b FAIL %b, expected %0d",
+                            return_cycles, CODE, VALID, FAIL, expected));
+            check(frozen_ms > 0.0 && frozen_ms <= POWER_UP_MS,
+                  $sformatf("return after %0d cycles: frozen %0.2f ms after the supply", return_cycles, frozen_ms));
+            $display("case  loss at %2d  VALID fell %5.2f ms after the flag  supply back %5.2f ms after the loss  searched %2d  expected %2d  frozen %5.2f ms",
+                     target, (fell_at - flag_fell) * CLOCK_NS / 1.0e6, return_cycles * CLOCK_NS / 1.0e6,
+                     CODE, expected, frozen_ms);
+        end
     endtask
 
     // -------------------------------------------------------------------------
@@ -424,22 +711,33 @@ module tb_nevtal_cal;
         case_blanking(1'b0);
         case_async_reset();
         case_watchdog_short();
+        case_watchdog_top(30);
+        case_watchdog_top(31);
 
-        // Envelope settling (0.61 ms near equilibrium, 1.8 ms for a 15 ohm crystal)
-        case_envelope(610.0, 10, 0);
-        case_envelope(610.0, 12, 0);
-        case_envelope(610.0, 16, 0);
-        case_envelope(610.0, 20, 0);
-        case_envelope(1800.0, 10, 0);
-        case_envelope(1800.0, 12, 0);
-        case_envelope(1800.0, 16, 0);
-        case_envelope(1800.0, 20, 0);
+        // Envelope settling with a 50 ohm and a 15 ohm crystal
+        case_envelope(TAU_NEAR_US, 10, 0);
+        case_envelope(TAU_NEAR_US, 12, 0);
+        case_envelope(TAU_NEAR_US, 16, 0);
+        case_envelope(TAU_NEAR_US, 20, 0);
+        case_envelope(TAU_SLOW_US, 10, 0);
+        case_envelope(TAU_SLOW_US, 12, 0);
+        case_envelope(TAU_SLOW_US, 16, 0);
+        case_envelope(TAU_SLOW_US, 20, 0);
 
         // VDDA after VDDD
-        case_envelope(610.0, 12, 10000);
-        case_watchdog_long();
+        case_envelope(TAU_NEAR_US, 12, 10000);
 
-        $display("note  search misses of the lowest code above threshold: %0d", misses);
+        // Drift and loss after the freeze
+        case_watchdog_long();
+        case_band(10);
+        case_band(12);
+        case_drift(0.92);
+        case_drift(0.85);
+        case_drift(0.80);
+        case_loss(12, 0);
+        case_loss(12, 50000);
+
+        $display("note  envelope misses (searched code, or frozen over %0.0f ms): %0d", POWER_UP_MS, misses);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

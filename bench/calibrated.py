@@ -40,10 +40,14 @@ def setting(name):
 # Deck text
 # ------------------------------------------------------------------------------
 
-def circuit(code, root, header, netlist, vdd, vddd):
+def circuit(code, root, header, netlist, vdd, vddd, shunt=True):
+    """Deck text of the IP at a code; shunt=False leaves out the pads and C0,
+    which the model bench adds on its own side."""
     bits = "\n".join(
         f"VB{k} b{k}s 0 {vddd * ((code >> k) & 1):.4f}\nRB{k} b{k}s b{k} 1k"
         for k in range(5))
+    pads = ("CPADI xin  0 1p\nCPADO xout 0 1p\nC0    xin xout 3p" if shunt
+            else "* pads and C0 left out")
     return f"""\
 .include {header}
 .include {netlist}
@@ -59,9 +63,7 @@ IBIAS vdda ibias 10u
 
 * IP, pads, crystal shunt capacitance and loads
 XDUT  vdda vddd 0 ibias xin xout b0 b1 b2 b3 b4 amp_lo amp_hi clk nevtal
-CPADI xin  0 1p
-CPADO xout 0 1p
-C0    xin xout 3p
+{pads}
 CCLK  clk 0 0.2p
 CLO   amp_lo 0 5f
 CHI   amp_hi 0 5f

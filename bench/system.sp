@@ -14,7 +14,9 @@ system: whole circuit with the calibration logic, first decision
 VDDA   vdda 0 {vdd}
 VDDD   vddd 0 {vddd}
 IBIAS  vdda ibias 10u
-VCLK   clk_src 0 pulse(0 {vddd} 0.5u 10n 10n 490n 1u)
+* A squared sine, not a pulse: each pulse corner is a breakpoint, where the
+* integration restarts at first order and damps the crystal.
+BCLK   clk_src 0 V = {0.5*vddd} * (1 + tanh(20 * sin(2 * pi * 1e6 * time)))
 RCLK   clk_src cal_clk 500
 VRST   rst_src 0 pwl(0 0 1u 0 1.01u {vddd})
 RRST   rst_src rst_n 500

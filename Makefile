@@ -11,10 +11,10 @@ comma    := ,
 space    := $(empty) $(empty)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl layout sim mismatch-corners crossings plots layout-plots test pytest \
-        rtl-test signoff clean
+.PHONY: all rtl model flow layout sim mismatch-corners crossings model-records startup-noise plots \
+        layout-plots test pytest rtl-test signoff clean
 
-all: rtl layout
+all: rtl model layout
 
 # ------------------------------------------------------------------------------
 # Logic for d_cosim and its Icarus testbench
@@ -31,6 +31,33 @@ build/rtl/tb_nevtal_cal.vvp: rtl/tb_nevtal_cal.sv $(RTL)
 
 rtl-test: build/rtl/tb_nevtal_cal.vvp
 	vvp -n $<
+
+# ------------------------------------------------------------------------------
+# Verilog-A models, and the logic as a Verilator library for the model bench
+# ------------------------------------------------------------------------------
+MODELS := xo_core_model amp_window_model
+
+model: $(MODELS:%=build/model/%.osdi) build/model/nevtal_cal_cosim.so
+
+build/model/%.osdi: model/%.va
+	mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# vlnggen takes only files named .v, so the sources are copied under that name.
+build/model/nevtal_cal_cosim.so: rtl/nevtal_cal_cosim.sv $(RTL)
+	rm -rf build/model/vlnggen && mkdir -p build/model/vlnggen
+	cp rtl/nevtal_cal_cosim.sv build/model/vlnggen/nevtal_cal_cosim.v
+	cp $(RTL) build/model/vlnggen/nevtal_cal.v
+	cd build/model/vlnggen && ngspice vlnggen nevtal_cal_cosim.v nevtal_cal.v
+	test -f build/model/vlnggen/nevtal_cal_cosim.so
+	cp build/model/vlnggen/nevtal_cal_cosim.so $@
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, with a picture of the routed block
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py
+	$(PYTHON) flow/plot.py
 
 # ------------------------------------------------------------------------------
 # Drawn blocks, one KLayout script each
@@ -73,6 +100,22 @@ crossings: rtl layout
 	    --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
+MODEL_RECORDS := model_esr15 model_esr25 model_esr50 model_reset_held
+MODEL_CORNERS := tt ss_cold
+
+model-records: rtl model layout
+	@status=0; for bench in $(MODEL_RECORDS); do \
+	  signoff sim bench/records.toml $$bench -j $(JOBS) --samples 0 \
+	    --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	    --out build/records/$$bench || status=1; \
+	done; exit $$status
+
+# Start-up from circuit noise on transistors at the typical corner, about two
+# hours of one core
+startup-noise: rtl layout
+	signoff sim bench/records.toml startup_noise --corner tt \
+	  --out build/startup_noise/run
+
 # Datasheet curves (needs matplotlib), from the run folders of sim
 plots: sim
 	$(PYTHON) doc/plots.py build/sim/system/spec/system/tt \
@@ -90,7 +133,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

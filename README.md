@@ -59,9 +59,11 @@ make sim
 
 `.ci/run` installs its apt and pip packages, then calls `make test`, which runs the pytest tests of the measurement code and then `signoff run` on every configuration in signoff/; the Icarus testbench of the calibration logic runs there as the rtl bench (`make rtl-test`). It ends by printing signoff/pending. `make plots` redraws the datasheet's curves from the runs of `make sim`; it needs matplotlib, which the tests do not use and `.ci/run` does not install. `make layout` writes the drawn blocks' GDS files, and `make layout-plots` their pictures.
 
-Two recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, and `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml. Their results are in doc/datasheet.rst (section 6) and doc/crossings.rst. Both go on after a missed row and fail at the end.
+`make model` compiles the Verilog-A core model with OpenVAF and builds the logic as a Verilator library for the model bench's d_cosim, and `make flow` runs the kit's stock OpenROAD flow on the logic (flow/run.py) and draws the routed block.
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog, KLayout (the program for the layout scripts and its Python module for the rule check), Magic and Netgen for signoff's DRC, LVS and extraction, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
+Four recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml, `make model-records` runs power-up on the model at 15, 25 and 50 ohm and with reset held, at tt and ss_cold, and `make startup-noise` runs the whole circuit on transistors from circuit noise to the first decision (about two hours of one core). Their results are in doc/datasheet.rst (sections 7 and 10) and doc/crossings.rst. Each goes on after a missed row and fails at the end.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, OpenVAF, the OpenROAD flow scripts under $FLOW_HOME, KLayout (the program for the layout scripts and its Python module for the rule check), Magic and Netgen for signoff's DRC, LVS and extraction, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
 
 ## 3. Layout of the project
 
@@ -72,6 +74,8 @@ The sources are arranged as given below.
 | design/ | one hand-written SPICE subcircuit a block, and the top level nevtal.sp |
 | layout/ | one KLayout script a drawn block (xo_core, idac, clkbuf) and the own rule check rules.py |
 | rtl/ | calibration logic nevtal_cal, its d_cosim wrapper and its Icarus testbench |
+| model/ | Verilog-A core model and amplitude window model |
+| flow/ | stock OpenROAD flow script, settings and constraints of the logic |
 | bench/ | ngspice decks, the crystal model and the Python benches |
 | nevtal/ | measurement code (phasors, crossings, negative resistance, jitter) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from calibrated import circuit  # noqa: E402
+from calibrated import BenchError, circuit, setting  # noqa: E402
 
 FREQ = 25e6
 FULL_CODE = 31
@@ -43,17 +43,6 @@ RAW = "tran.raw"
 PROGRESS = "progress.txt"
 
 MOTIONAL = "i(v.xxtal.vpre)"
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def failures(log):

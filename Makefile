@@ -57,7 +57,8 @@ build/model/nevtal_cal_cosim.so: rtl/nevtal_cal_cosim.sv $(RTL)
 # ------------------------------------------------------------------------------
 flow:
 	$(PYTHON) flow/run.py
-	$(PYTHON) flow/plot.py
+	$(PYTHON) doc/layout_plots.py --metals \
+	  build/flow/results/ihp-sg13g2/nevtal_cal/base/6_final.gds
 
 # ------------------------------------------------------------------------------
 # Drawn blocks, one KLayout script each

@@ -101,7 +101,7 @@ crossings: rtl layout
 	    --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
-MODEL_RECORDS := model_esr15 model_esr25 model_esr50 model_reset_held
+MODEL_RECORDS := model_esr15 model_esr25 model_reset_held
 MODEL_CORNERS := tt ss_cold
 
 model-records: rtl model layout

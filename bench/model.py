@@ -49,7 +49,7 @@ TRIP_BELOW = 0.10
 TRIP_ABOVE = 0.01
 TRIP_JUMP = 5e-6
 SURVEY_RATE = 20e3   # V/s
-SLOW_RATE = 2e3      # V/s
+SLOW_RATE = 3e3      # V/s
 
 # Power-up run
 POWERUP_STEP = 2e-9
@@ -577,11 +577,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--esr", type=float, default=50.0)
     parser.add_argument("--stop-ms", type=float, default=30.0)
-    parser.add_argument("--no-valid-ms", type=float, default=20.0)
+    parser.add_argument("--no-valid-ms", type=float, default=16.0)
     parser.add_argument("--reset-ms", type=float, default=0.0,
                         help="RST_N held low this long")
     parser.add_argument("--no-agreement", action="store_true")
     args = parser.parse_args()
+
+    # the calibrated bench's method, at this bench's ESR
+    calibrated.ESR = args.esr
 
     root = Path.cwd()
     workdir = Path(setting("SIGNOFF_DIR"))

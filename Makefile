@@ -11,7 +11,7 @@ comma    := ,
 space    := $(empty) $(empty)
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all rtl model flow layout sim mismatch-corners crossings model-records startup-noise plots \
+.PHONY: all rtl model flow layout sim mismatch-corners crossings model-records startup-noise sim-model sim-duty plots \
         layout-plots test pytest rtl-test signoff clean
 
 all: rtl model layout
@@ -117,10 +117,22 @@ startup-noise: rtl layout
 	signoff sim bench/records.toml startup_noise --corner tt \
 	  --out build/startup_noise/run
 
-# Datasheet curves (needs matplotlib), from the run folders of sim
-plots: sim
+# Datasheet curves (needs matplotlib), from sim, the model at tt and a duty
+# sweep
+PLOT_AMPLITUDES := 0.4,0.5,0.6,0.7,0.8,0.9,1.0
+
+sim-model: rtl model layout
+	signoff sim signoff/nevtal.toml model --corner tt --samples 0 \
+	  --out build/sim/model
+
+sim-duty: layout
+	signoff sim signoff/nevtal.toml duty --corner tt --samples 0 \
+	  --at xout_pp=$(PLOT_AMPLITUDES) --out build/plots/duty -j 2
+
+plots: sim sim-model sim-duty
 	$(PYTHON) doc/plots.py build/sim/system/spec/system/tt \
-	  build/sim/calibrated/spec/calibrated/tt
+	  build/sim/calibrated/spec/calibrated/tt \
+	  build/sim/model/spec/model/tt build/plots/duty
 
 # Datasheet pictures of the drawn blocks, with KLayout's Python module
 layout-plots: layout

@@ -51,7 +51,8 @@ TRIP_JUMP = 5e-6
 SURVEY_RATE = 20e3   # V/s
 SLOW_RATE = 3e3      # V/s
 
-# Power-up run
+# Power-up run. The code's 1 us lag only smooths the steps: the core's bias
+# settles in 7 to 11 us (startup bench), far inside the envelope's 0.5 ms.
 POWERUP_STEP = 2e-9
 SETTLE_TAUS = 5
 BIAS_TAU = 1e-6
@@ -72,12 +73,6 @@ def echoed(log, name):
     if not math.isfinite(value):
         raise BenchError(f"{name} = {match.group(1)} in the simulator's output")
     return value
-
-
-def code_pins(code, vddd, prefix="b"):
-    return "\n".join(
-        f"VB{prefix}{k} {prefix}{k}s 0 {vddd * ((code >> k) & 1):.4f}\n"
-        f"RB{prefix}{k} {prefix}{k}s {prefix}{k} 1k" for k in range(5))
 
 
 def describing(x):

@@ -576,7 +576,13 @@ def main():
     parser.add_argument("--reset-ms", type=float, default=0.0,
                         help="RST_N held low this long")
     parser.add_argument("--no-agreement", action="store_true")
+    parser.add_argument("--sweep-codes", default=",".join(map(str, SWEEP_CODES)),
+                        help="codes of the saturation sweeps, comma-separated")
     args = parser.parse_args()
+    sweep_codes = tuple(sorted({int(code) for code in args.sweep_codes.split(",")}))
+    if len(sweep_codes) < 2 or not all(1 <= code <= 31 for code in sweep_codes):
+        raise BenchError(f"--sweep-codes {args.sweep_codes}: two or more codes "
+                         "from 1 to 31 are needed")
 
     # the calibrated bench's method, at this bench's ESR
     calibrated.ESR = args.esr
@@ -595,19 +601,21 @@ def main():
 
     # fit
     linear = {code: linear_fit(code, env, workdir)
-              for code in sorted(set(LINEAR_CODES + SWEEP_CODES))}
+              for code in sorted(set(LINEAR_CODES + sweep_codes))}
     saturation = {code: saturation_fit(code, linear[code], args.esr, env,
-                                       workdir) for code in SWEEP_CODES}
+                                       workdir) for code in sweep_codes}
     model = dict(zip(("gm_curve", "gm_step", "gm_zero"), np.polyfit(
-        LINEAR_CODES, [linear[c]["gm"] for c in LINEAR_CODES], 2)))
-    model.update(zip(("isat_step", "isat_zero"), np.polyfit(
-        SWEEP_CODES, [saturation[c]["isat"] for c in SWEEP_CODES], 1)))
-    model["isat_curve"] = 0.0
+        list(linear), [fit["gm"] for fit in linear.values()], 2)))
+    # a straight line through two sweep codes, a parabola through more
+    isat = np.polyfit(sweep_codes, [saturation[c]["isat"] for c in sweep_codes],
+                      min(2, len(sweep_codes) - 1))
+    model.update(zip(("isat_curve", "isat_step", "isat_zero"),
+                     np.concatenate([np.zeros(3 - isat.size), isat])))
     for key in ("gout", "rfb", "cin", "cout", "cfb", "vmid"):
         model[key] = float(np.mean([linear[c][key] for c in LINEAR_CODES]))
-    for code in LINEAR_CODES:
+    for code in linear:
         print(f"fit_code_{code}_gm_ms = {linear[code]['gm'] * 1e3:.4f}")
-    for code in SWEEP_CODES:
+    for code in sweep_codes:
         print(f"fit_code_{code}_isat_ua = {saturation[code]['isat'] * 1e6:.3f}")
         print(f"fit_code_{code}_steady_pp = {saturation[code]['steady_pp']:.4f}")
         print(f"fit_code_{code}_current_error_pct = "

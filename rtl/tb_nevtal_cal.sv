@@ -23,17 +23,18 @@ module tb_nevtal_cal;
 
     // Steady XOUT amplitude (Vpp) and envelope time constant of the core
     // model at tt, as printed by the model bench (model_pp_code_N and
-    // model_tau_us_code_11), linear between the codes. Each case scales the
+    // model_tau_us_code_12 of signoff sim signoff/nevtal.toml model --corner
+    // tt), linear between the codes. Each case scales the
     // curve so that its target is the lowest code above AMP_LO's threshold,
     // so the curve's shape counts and its unit does not.
     localparam real STEADY_AT_0    = 0.0;
-    localparam real STEADY_AT_8    = 0.5814;
-    localparam real STEADY_AT_16   = 0.8074;
-    localparam real STEADY_AT_24   = 0.9606;
+    localparam real STEADY_AT_8    = 0.6204;
+    localparam real STEADY_AT_16   = 0.7770;
+    localparam real STEADY_AT_24   = 0.9198;
     localparam real STEADY_AT_31   = 1.0428;
 
     // Envelope time constants near equilibrium
-    localparam real TAU_NEAR_US    = 455.0;   // 50 ohm crystal, model at tt
+    localparam real TAU_NEAR_US    = 451.0;   // 50 ohm crystal, model at tt
     localparam real TAU_SLOW_US    = 1800.0;  // 15 ohm crystal
 
     // -------------------------------------------------------------------------
@@ -731,6 +732,8 @@ module tb_nevtal_cal;
         case_watchdog_long();
         case_band(10);
         case_band(12);
+        case_drift(0.96);
+        case_drift(0.94);
         case_drift(0.92);
         case_drift(0.85);
         case_drift(0.80);

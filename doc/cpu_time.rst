@@ -5,10 +5,11 @@
 CPU time of the benches
 =======================
 
-The architecture (section 7) budgets one whole CI run at 250 CPU minutes,
-within 45 minutes on 8 cores. Its largest shares are the search (12 runs of
-at most 8 minutes each) and the whole circuit (4 runs of at most 8 minutes
-each); the model's share is unused, since the model is not built yet.
+The architecture (section 7) budgets one whole CI run at 200 CPU minutes,
+within 30 minutes on 8 cores. Its largest shares are the search (12 runs of
+at most 8 minutes each), the model (4 runs and the planted fault's 4 more,
+at most 10 minutes each) and the whole circuit (4 runs of at most 8 minutes
+each).
 
 Each figure below is the user CPU time that ``/usr/bin/time`` reported for
 one ``signoff sim signoff/nevtal.toml BENCH --corner CORNER -j 1`` (the

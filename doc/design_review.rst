@@ -52,7 +52,8 @@ The findings are listed below.
      - Icarus testbench cases with 0.61 ms and 1.8 ms envelopes (rtl bench).
        The 1.8 ms cases freeze one code low and are raised by the watchdog
        after the 15 ms limit; they are listed as misses, not hidden. The
-       model row and the model runs at 15, 25 and 50 ohm are not built yet.
+       powerup row on the model at every corner, and the model runs at 15
+       and 25 ohm (``make model-records``, datasheet section 10).
    * - 4
      - The whole-circuit run cannot fail, because a ringing crystal passes
        the function and clock rows with a dead core.
@@ -60,7 +61,7 @@ The findings are listed below.
      - The system run starts just above the window, ends after the first
        decision and prints growth_pct from the motional current envelope.
      - Project row core_sustains (growth_pct at least 0.1 %) on the system
-       bench. A run with the core's mirror disconnected is not built yet.
+       bench. A run with the core's mirror disconnected is not built.
    * - 5
      - Core bias too slow at ss_cold when the bypass is charged by the
        current source alone.
@@ -95,12 +96,12 @@ The findings are listed below.
    * - 9
      - Crystal drive above 100 uW during the search.
      - low
-     - The datasheet (section 5) states the drive from the first decision
-       on, at most 53.5 uW at code 15 (calibrated bench, schematic), and
-       says that the peak in START at code 31 and its duration are not
-       characterised yet.
-     - Not covered yet: the model bench, which prints the peak drive power,
-       is not built.
+     - The datasheet (section 5) states the drive during calibration from
+       the model runs: AMP_LO is seen near 0.6 Vpp at code 31, so START
+       leaves before the drive passes 30 uW, and no model run passed
+       100 uW.
+     - The model bench prints the peak drive in START and over the whole
+       power-up at every corner (datasheet section 9).
    * - 10
      - Upper threshold above the window at 3.63 V.
      - low
@@ -113,8 +114,8 @@ The findings are listed below.
      - high
      - Watchdog in FROZEN: AMP_LO low for 8000 cycles drops VALID and raises
        the code by one.
-     - Icarus watchdog case (rtl bench). The model run at low ESR is not
-       built yet.
+     - Icarus watchdog cases (rtl bench); the model runs at 15 and 25 ohm
+       (datasheet section 10).
    * - R2-2
      - A reversed CODE bus in the top level, or a core with no bias, passes
        every row.
@@ -132,8 +133,8 @@ The findings are listed below.
      - RESET outputs code 15 and START loads 31.
      - Icarus reset case (CODE 15 in reset). Project row reset_drive holds
        the steady crystal drive at code 15 (calibrated bench, transistors) to
-       100 uW. The model run with reset held is not built yet and is listed
-       as pending.
+       100 uW. The model run with reset held (``make model-records``,
+       datasheet section 10).
    * - 11
      - The buffer's input carries 0.46 of XOUT (1 pF into about 1.1 pF), so
        its own noise doubles at XOUT and makes 73 % of the jitter estimate.
@@ -183,27 +184,48 @@ The findings are listed below.
      - A code frozen at ss_cold falls below AMP_LO's fall when the die warms
        to 105 C, and the watchdog drops VALID while the clock is good.
      - medium
-     - The watchdog is to raise the code without dropping VALID.
-     - Not covered yet: the logic still drops VALID, and the Icarus case
-       with AMP_LO falling in FROZEN is not written. Listed in
-       signoff/pending.
+     - The watchdog raises the code by one after each 8000 cycles of AMP_LO
+       low and leaves VALID high, at most twice above the searched result.
+     - Icarus drift cases in rtl/tb_nevtal_cal.sv (rtl bench, logic_bench
+       row): a sag of 0.94 after the freeze at code 12 ends at code 14 with
+       VALID never falling.
    * - 16
      - With VALID held, a lost oscillation climbs the code to 31 over
        152 ms, and a returning VDDA meets a code above the window.
      - high
-     - At most two watchdog raises above the searched result, then VALID
-       clears and the logic returns to START.
-     - Not covered yet: the logic and its Icarus cases are not changed.
-       Listed in signoff/pending.
+     - A third watchdog period of AMP_LO low clears VALID and returns the
+       logic to START at code 31, with blanking and timeout as after reset.
+     - Icarus cases for a loss at code 12 (VALID falls 24.00 ms after the
+       flag, code 31 in START, FAIL 8.19 ms later) and for AMP_LO returning
+       50 ms later (a fresh search freezes at 12).
    * - 17
      - frozen_ms read at VALID misses a later change of the code.
      - medium
-     - frozen_ms is the last change of CODE while VALID is high.
-     - Not covered yet: the model bench is not built.
+     - frozen_ms is the last change of CODE while VALID is high (or VALID's
+       last rise), and the model run goes on until VALID and AMP_LO have
+       both been high for five envelope time constants (2.7 ms at 50 ohm).
+     - The model bench (powerup row at every corner), and its recorded runs
+       at 15, 25 and 50 ohm (``make model-records``, datasheet section 10).
+       The logic's testbench judges its slow-envelope cases the same way.
    * - 18
      - The planted model fault cannot be caught if the model bench prints
        nothing.
      - medium
-     - The model bench prints its figures in every case.
-     - Not covered yet: the model bench and its planted fault are not built
-       (fault_model_figure in signoff/pending).
+     - The model bench prints every figure whatever the circuit does: a trip
+       beyond the detector's sweep is printed as such and the model then
+       never raises the flag, and frozen_ms is the run's length, marked as a
+       lower bound, when VALID is low at the end. Only a failed simulation
+       ends it with an error.
+     - The planted fault pkdet_sink_short.patch (the detector sink drawn
+       0.64 um long) in CI must fail the powerup row.
+   * - M-1
+     - Found by the model bench at ss_cold: a code whose steady amplitude
+       lies inside AMP_LO's hysteresis is kept while the envelope falls from
+       the trial above, then cannot raise AMP_LO after the last trial drops
+       it. The code was raised 8 ms later, frozen_ms 19.644.
+     - medium
+     - The first watchdog period after the freeze is a 2000-cycle check
+       period until AMP_LO is seen high or the code is raised once
+       (doc/notes/hysteresis-band-freeze.md).
+     - Icarus case ``band`` (code 9 in a 2 % band freezes at 12.91 ms, and
+       at 18.91 ms without the check period); powerup row at ss_cold.

@@ -192,15 +192,16 @@ def sweep_windows(code, drive, y, env, workdir):
 
 
 def saturation_fit(code, linear, esr, env, workdir):
-    """Saturation current at a code from the core's large-signal fundamental
-    current, swept on the calibrated bench.
+    """The transistors' steady XOUT amplitude at a code, and the core's
+    in-phase transconductance against XIN amplitude up to it, from a sweep
+    on the calibrated bench.
 
     The drive current stands in for the motional arm, so the IP's current at
     XOUT follows from the drive, the pad and C0; less the IP's linear
     admittances it is the core's in-phase transconductance. XOUT clips near
-    ground at high codes, which a tanh does not follow, so isat is set where
-    it matters: the model's describing function must cross the ESR at the
-    XOUT amplitude where the transistors do.
+    ground at high codes, which a tanh does not follow, so isat is later set
+    where it matters: the model's describing function must cross the ESR at
+    the XOUT amplitude where the transistors do.
     """
     expected = 0.7 * (code / 11) ** 0.7
     low, high = SWEEP_SHARES
@@ -221,13 +222,9 @@ def saturation_fit(code, linear, esr, env, workdir):
                          f"{pp[-1]:.3f} Vpp does not cross {esr} ohm")
     k = crossing[0]
     share = (rneg[k - 1] - esr) / (rneg[k - 1] - rneg[k])
-    steady = float(pp[k - 1] + share * (pp[k] - pp[k - 1]))
-    isat = match_isat(linear, esr, steady, code)
-    model = linear["gm"] * describing(linear["gm"] * amplitude / isat)
     used = rneg >= esr
-    return {"gm": linear["gm"], "isat": isat, "steady_pp": steady,
-            "current_error_pct": float(100 * np.sqrt(np.mean(
-                ((model - gains) / gains)[used] ** 2)))}
+    return {"steady_pp": float(pp[k - 1] + share * (pp[k] - pp[k - 1])),
+            "amplitude": amplitude[used], "gains": gains[used]}
 
 
 def network(linear, isat, amplitude):
@@ -280,11 +277,15 @@ def model_admittance(model, load):
         [-feedback, feedback + model["gout"] + 1j * OMEGA * model["cout"]]])
 
 
+def model_gm(model, code):
+    return model["gm_zero"] + (model["gm_step"] + model["gm_curve"] * code) * code
+
+
 def model_steady(model, load, code, esr):
     """The model's steady XOUT amplitude and envelope time constant at a
     code, from its describing function in the calibrated bench's network."""
-    gm = model["gm_zero"] + (model["gm_step"] + model["gm_curve"] * code) * code
-    isat = model["isat_zero"] + (model["isat_step"] + model["isat_curve"] * code) * code
+    gm = model_gm(model, code)
+    isat = (model["isat_step"] + model["isat_curve"] * code) * code
     linear = {"y": model_admittance(model, load), "gm": gm}
     pp = model_crossing(linear, isat, esr)
     if not 0 < pp < math.inf:
@@ -457,7 +458,7 @@ CWSI  wait_short 0 5f
 NCORE xin xout l0 l1 l2 l3 l4 core
 .model core xo_core_model vlogic={vddd}
 + gm_zero={model['gm_zero']:.6e} gm_step={model['gm_step']:.6e} gm_curve={model['gm_curve']:.6e}
-+ isat_zero={model['isat_zero']:.6e} isat_step={model['isat_step']:.6e} isat_curve={model['isat_curve']:.6e}
++ isat_step={model['isat_step']:.6e} isat_curve={model['isat_curve']:.6e}
 + gout={model['gout']:.6e} rfb={model['rfb']:.6e}
 + cin={model['cin']:.6e} cout={model['cout']:.6e} cfb={model['cfb']:.6e}
 + vmid={model['vmid']:.6f} tbias={BIAS_TAU}
@@ -606,13 +607,25 @@ def main():
                                        workdir) for code in sweep_codes}
     model = dict(zip(("gm_curve", "gm_step", "gm_zero"), np.polyfit(
         list(linear), [fit["gm"] for fit in linear.values()], 2)))
-    # a straight line through two sweep codes, a parabola through more
-    isat = np.polyfit(sweep_codes, [saturation[c]["isat"] for c in sweep_codes],
-                      min(2, len(sweep_codes) - 1))
-    model.update(zip(("isat_curve", "isat_step", "isat_zero"),
-                     np.concatenate([np.zeros(3 - isat.size), isat])))
+    # isat = step code + curve code^2, through the origin: no bias, no
+    # current. A straight line with an intercept put the model 18 % high at
+    # code 8 at ss_cold.
+    # The crossing is matched in the model's own network (its averaged linear
+    # parts and its gm at the code), the one that the power-up simulates.
     for key in ("gout", "rfb", "cin", "cout", "cfb", "vmid"):
         model[key] = float(np.mean([linear[c][key] for c in LINEAR_CODES]))
+    load = linear[LINEAR_CODES[-1]]["load"]
+    for code, fit in saturation.items():
+        network_at = {"y": model_admittance(model, load), "gm": model_gm(model, code)}
+        fit["isat"] = match_isat(network_at, args.esr, fit["steady_pp"], code)
+        fitted = network_at["gm"] * describing(network_at["gm"] * fit["amplitude"]
+                                               / fit["isat"])
+        fit["current_error_pct"] = float(100 * np.sqrt(np.mean(
+            ((fitted - fit["gains"]) / fit["gains"]) ** 2)))
+    codes = np.array(sweep_codes, dtype=float)
+    (model["isat_step"], model["isat_curve"]), *_ = np.linalg.lstsq(
+        np.column_stack([codes, codes ** 2]),
+        np.array([saturation[c]["isat"] for c in sweep_codes]), rcond=None)
     for code in linear:
         print(f"fit_code_{code}_gm_ms = {linear[code]['gm'] * 1e3:.4f}")
     for code in sweep_codes:
@@ -626,7 +639,6 @@ def main():
         print(f"model_{key}_{unit} = {model[key] * scale:.4f}")
 
     # the model's own steady amplitude and envelope time constant per code
-    load = linear[LINEAR_CODES[-1]]["load"]
     for code in PRINT_CODES:
         pp, tau = model_steady(model, load, code, args.esr)
         print(f"model_pp_code_{code} = {pp:.4f}")

@@ -17,7 +17,6 @@ module xo_core_model(xin, xout, b0, b1, b2, b3, b4);
     parameter real gm_zero   = 0.0;                    // transconductance at code 0 (S)
     parameter real gm_step   = 150e-6;                 // transconductance per code (S)
     parameter real gm_curve  = 0.0;                    // and per code squared (S)
-    parameter real isat_zero = 0.0;                    // saturation current at code 0 (A)
     parameter real isat_step = 12e-6;                  // saturation current per code (A)
     parameter real isat_curve = 0.0;                   // and per code squared (A)
     parameter real gout      = 50e-6   from [0:inf);   // output conductance (S)
@@ -38,7 +37,7 @@ module xo_core_model(xin, xout, b0, b1, b2, b3, b4);
 
         // i = isat tanh(gm vin / isat), sunk at XOUT
         gm   = max(gm_zero + (gm_step + gm_curve * V(bias)) * V(bias), 1e-9);
-        isat = max(isat_zero + (isat_step + isat_curve * V(bias)) * V(bias), 1e-12);
+        isat = max((isat_step + isat_curve * V(bias)) * V(bias), 1e-12);
         vin  = V(xin) - vmid;
         I(xout) <+ isat * tanh(gm * vin / isat);
 

@@ -607,11 +607,9 @@ def main():
                                        workdir) for code in sweep_codes}
     model = dict(zip(("gm_curve", "gm_step", "gm_zero"), np.polyfit(
         list(linear), [fit["gm"] for fit in linear.values()], 2)))
-    # isat = step code + curve code^2, through the origin: no bias, no
-    # current. A straight line with an intercept put the model 18 % high at
-    # code 8 at ss_cold.
-    # The crossing is matched in the model's own network (its averaged linear
-    # parts and its gm at the code), the one that the power-up simulates.
+    # Each sweep code's crossing is matched in the model's own network (its
+    # averaged linear parts and its gm at the code), the one that the
+    # power-up simulates.
     for key in ("gout", "rfb", "cin", "cout", "cfb", "vmid"):
         model[key] = float(np.mean([linear[c][key] for c in LINEAR_CODES]))
     load = linear[LINEAR_CODES[-1]]["load"]
@@ -622,6 +620,10 @@ def main():
                                                / fit["isat"])
         fit["current_error_pct"] = float(100 * np.sqrt(np.mean(
             ((fitted - fit["gains"]) / fit["gains"]) ** 2)))
+
+    # isat = step code + curve code^2, through the origin: no bias, no
+    # current. A straight line with an intercept put the model 18 % high at
+    # code 8 at ss_cold.
     codes = np.array(sweep_codes, dtype=float)
     (model["isat_step"], model["isat_curve"]), *_ = np.linalg.lstsq(
         np.column_stack([codes, codes ** 2]),

@@ -187,7 +187,7 @@ The findings are listed below.
      - The watchdog raises the code by one after each 8000 cycles of AMP_LO
        low and leaves VALID high, at most twice above the searched result.
      - Icarus drift cases in rtl/tb_nevtal_cal.sv (rtl bench, logic_bench
-       row): a sag of 0.94 after the freeze at code 12 ends at code 14 with
+       row): a sag of 0.88 after the freeze at code 12 ends at code 14 with
        VALID never falling.
    * - 16
      - With VALID held, a lost oscillation climbs the code to 31 over

@@ -28,10 +28,10 @@ module tb_nevtal_cal;
     // curve so that its target is the lowest code above AMP_LO's threshold,
     // so the curve's shape counts and its unit does not.
     localparam real STEADY_AT_0    = 0.0;
-    localparam real STEADY_AT_8    = 0.6204;
-    localparam real STEADY_AT_16   = 0.7770;
-    localparam real STEADY_AT_24   = 0.9198;
-    localparam real STEADY_AT_31   = 1.0428;
+    localparam real STEADY_AT_8    = 0.5458;
+    localparam real STEADY_AT_16   = 0.9160;
+    localparam real STEADY_AT_24   = 1.0667;
+    localparam real STEADY_AT_31   = 1.0236;
 
     // Envelope time constants near equilibrium
     localparam real TAU_NEAR_US    = 451.0;   // 50 ohm crystal, model at tt
@@ -562,9 +562,9 @@ module tb_nevtal_cal;
         frozen = CODE;
         clear_record();
 
-        // A sag that one step of the model's curve near code 12 (about 4 %)
-        // restores
-        scale = scale * 0.97;
+        // A sag to 1 % below AMP_LO's threshold at the frozen code, which one
+        // step of the model's curve restores
+        scale = THRESHOLD_LO * 0.99 / steady_shape(frozen);
         low_cycles = 0;
         while (AMP_LO && low_cycles < 5000) begin
             cycles(1);
@@ -735,6 +735,7 @@ module tb_nevtal_cal;
         case_drift(0.96);
         case_drift(0.94);
         case_drift(0.92);
+        case_drift(0.88);
         case_drift(0.85);
         case_drift(0.80);
         case_loss(12, 0);

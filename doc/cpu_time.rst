@@ -191,3 +191,46 @@ Two whole ``.ci/run`` runs on fresh clones with an empty HOME, the second
 after the bench sources last changed, took 17.5 and 20.4 minutes of wall time
 and 112 and 133 minutes of user CPU time (spec checks 1034 s and 1206 s of
 wall time, planted faults 10 s and 8 s), and both ended SIGNOFF OPEN.
+
+The model bench, the flow bench and the planted detector fault came with the
+core model. The stages of one model run at tt in the first CI run with them
+(from the times of the files in its run folder, the machine full) are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Stage
+     - Wall (s)
+     - Note
+   * - Two-port fits, codes 10, 11, 20 and 31
+     - 7
+     - .op and two .ac each
+   * - Saturation sweeps, codes 11 and 31
+     - 73 and 82
+     - the calibrated bench's 20 us sweep
+   * - AMP_LO and AMP_HI trips
+     - 24 and 88
+     - survey, then the slow triangles
+   * - Power-up on the model
+     - 238
+     - 17 ms at 2 ns steps with d_cosim (Verilator)
+   * - Transistors at the frozen code
+     - 77
+     - one more sweep when the code was not swept
+
+The flow bench took 2.5 minutes of wall time and 3.4 minutes of CPU on two
+threads. That first CI run took 43.2 minutes of wall time and 218 minutes of
+user CPU time (200 budgeted) on a fresh clone with an empty HOME: spec check 1781 s and
+planted faults 753 s, of which the detector fault's four model runs took
+nearly all. It failed only model_agreement at ss_cold (17.88 %), which the
+fit through the origin mended (doc/notes/model-isat-fit.md). The spec check
+is CPU-bound, and the detector bench's project rows are run last, so the
+30 minutes aimed at are missed by about a third; the CI time is listed as
+open (ci_time in signoff/pending). The second CI run, after the refit, took
+40.7 minutes of wall time and 219 minutes of user CPU time (spec check
+1580 s, planted faults 801 s, with the model records of the datasheet's
+section 10 running beside the fault stage), and every configuration ended
+SIGNOFF PASS.
+

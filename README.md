@@ -20,7 +20,7 @@ The block diagram shows the signal path and the supplies.
 
 ## 1. Results
 
-The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C), from one CI run of `make test`. The core, the DAC and the buffer are drawn and were simulated as extracted from their layouts; the bias, the load capacitors, the detector, the comparators and the top level's nets are schematics with estimated wire loads, so signoff labels the rows "met on the schematic". Each figure names the `signoff sim` run that gives it alone.
+The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C), from one CI run of `make test`. The power-up and agreement rows come from the Verilog-A core model, fitted at each corner from the transistors; the logic's rows come from Icarus and the OpenROAD flow. The core, the DAC and the buffer are drawn and were simulated as extracted from their layouts; the bias, the load capacitors, the detector, the comparators and the top level's nets are schematics with estimated wire loads, so signoff labels the rows "met on the schematic". Each figure names the `signoff sim` run that gives it alone.
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
@@ -41,12 +41,17 @@ The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C)
 | AMP_LO hysteresis at XOUT, slow ramp | 1.82 % | 0.5 to 3 % (project row) | same |
 | Code steps, whole circuit with the logic | 2 | at least 1 | `signoff sim signoff/nevtal.toml system --corner tt` |
 | Clock, whole circuit | 24.990 MHz | 24.9 to 25.1 MHz | same |
-| Envelope growth at full code | 4.38 % | above 0.1 % (project row) | same |
+| Envelope growth at full code | 4.52 % | above 0.1 % (project row) | same |
+| Power-up to the frozen code, core model | 11.79 ms (code 11) | at most 15 ms | `signoff sim signoff/nevtal.toml model --corner tt` |
+| Model's steady amplitude against the transistors | 1.23 % (0.703 and 0.712 Vpp) | at most 10 % | same |
 | Logic testbench failures and unknown outputs | 0 and 0 | 0 | `signoff sim signoff/nevtal.toml rtl` |
+| Logic through the OpenROAD flow: violations, slack at slow and fast corners | 0, 0.349 ns, 0.115 ns | 0, at least 0, at least 0 | `signoff sim signoff/nevtal.toml flow` |
 
 Each drawn block also has its own configuration, signoff/xo_core.toml, signoff/idac.toml and signoff/clkbuf.toml, which ends SIGNOFF PASS: DRC with no error, LVS with a match, and one row on the extracted block (the core's negative resistance from a bench current, 317 ohm at ss_hot and 404 ohm at tt; the DAC's smallest step, 1.007 to 1.019 LSB; the buffer's duty cycle at 0.5 Vpp, 50.93 to 51.17 %).
 
-The figures at the other corners are in the datasheet, doc/datasheet.rst. Every row that is not met or not built yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst.
+The CI run catches five planted faults, each a patch in tests/faults that signoff applies to a copy. In signoff/nevtal.toml: a core NMOS with one finger (negative resistance, after `make layout`), a reversed code bus (DAC step), the logic deciding from AMP_HI (logic testbench), and a detector sink drawn 0.64 um long, whose trips put the model's AMP_LO out of reach (power-up, 16 ms without VALID). In signoff/idac.toml, a DAC unit on the wrong bit line in the layout script fails LVS.
+
+The figures at the other corners are in the datasheet, doc/datasheet.rst. Every item that is not met or not characterised yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst. One whole CI run takes about 41 minutes on 8 cores, over the 30 minutes aimed at, and is listed there as open.
 
 ## 2. Setting up and running
 

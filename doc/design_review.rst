@@ -205,7 +205,8 @@ The findings are listed below.
        last rise), and the model run goes on until VALID and AMP_LO have
        both been high for five envelope time constants (2.7 ms at 50 ohm).
      - The model bench (powerup row at every corner), and its recorded runs
-       at 15, 25 and 50 ohm (``make model-records``, datasheet section 10).
+       at 15 and 25 ohm (``make model-records``) beside the 50 ohm runs
+       of the model bench, datasheet section 10.
        The logic's testbench judges its slow-envelope cases the same way.
    * - 18
      - The planted model fault cannot be caught if the model bench prints

@@ -66,7 +66,7 @@ make sim
 
 `make model` compiles the Verilog-A core model with OpenVAF and builds the logic as a Verilator library for the model bench's d_cosim, and `make flow` runs the kit's stock OpenROAD flow on the logic (flow/run.py) and draws the routed block.
 
-Four recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml, `make model-records` runs power-up on the model at 15, 25 and 50 ohm and with reset held, at tt and ss_cold, and `make startup-noise` runs the whole circuit on transistors from circuit noise to the first decision (about two hours of one core). Their results are in doc/datasheet.rst (sections 7 and 10) and doc/crossings.rst. Each goes on after a missed row and fails at the end.
+Four recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml, `make model-records` runs power-up on the model at 15 and 25 ohm and with reset held, at tt and ss_cold (the 50 ohm runs are the model bench of the sign-off), and `make startup-noise` runs the whole circuit on transistors from circuit noise to the first decision (about two hours of one core). Their results are in doc/datasheet.rst (sections 7 and 10) and doc/crossings.rst. Each goes on after a missed row and fails at the end.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, OpenVAF, the OpenROAD flow scripts under $FLOW_HOME, KLayout (the program for the layout scripts and its Python module for the rule check), Magic and Netgen for signoff's DRC, LVS and extraction, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
 

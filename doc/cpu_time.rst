@@ -232,5 +232,7 @@ open (ci_time in signoff/pending). The second CI run, after the refit, took
 40.7 minutes of wall time and 219 minutes of user CPU time (spec check
 1580 s, planted faults 801 s, with the model records of the datasheet's
 section 10 running beside the fault stage), and every configuration ended
-SIGNOFF PASS.
+SIGNOFF PASS. A third, on the last sources with the machine to itself, took
+41.7 minutes of wall time and 226 minutes of user CPU time (spec check
+1642 s, planted faults 797 s), with the same figures and verdicts.
 

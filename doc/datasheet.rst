@@ -929,5 +929,5 @@ signoff/pending.
 - Below 50 ohm the model lies 10 to 21 % from the transistors at its frozen
   code, so the ESR range below 50 ohm is indicative only (section 10,
   model_esr_range).
-- One whole CI run takes about 41 minutes on 8 cores, against the 30
+- One whole CI run takes about 42 minutes on 8 cores, against the 30
   minutes aimed at (doc/cpu_time.rst, ci_time).

@@ -239,15 +239,22 @@ def network(linear, isat, amplitude):
     return -np.real(v[0] - v[1]), abs(v[1] / v[0])
 
 
-def negative_resistance_at(linear, isat, pp):
-    """The model's negative resistance at an XOUT peak-to-peak."""
-    low, high = 1e-4, 5.0
-    for _ in range(60):
+def geometric_bisection(below, low, high, steps):
+    """Narrow [low, high] on a log scale to where below(x) turns false."""
+    for _ in range(steps):
         middle = math.sqrt(low * high)
-        if 2 * middle * network(linear, isat, middle)[1] < pp:
+        if below(middle):
             low = middle
         else:
             high = middle
+    return low, high
+
+
+def negative_resistance_at(linear, isat, pp):
+    """The model's negative resistance at an XOUT peak-to-peak."""
+    low, _ = geometric_bisection(
+        lambda amplitude: 2 * amplitude * network(linear, isat, amplitude)[1] < pp,
+        1e-4, 5.0, 60)
     return network(linear, isat, low)[0]
 
 
@@ -259,12 +266,8 @@ def model_crossing(linear, isat, esr):
         return 0.0
     if network(linear, isat, high)[0] > esr:
         return math.inf
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if network(linear, isat, middle)[0] > esr:
-            low = middle
-        else:
-            high = middle
+    low, _ = geometric_bisection(
+        lambda amplitude: network(linear, isat, amplitude)[0] > esr, low, high, 60)
     return 2 * low * network(linear, isat, low)[1]
 
 
@@ -305,12 +308,8 @@ def match_isat(linear, esr, steady, code):
     if not model_crossing(linear, low, esr) < steady < model_crossing(linear, high, esr):
         raise BenchError(f"code {code}: no saturation current gives "
                          f"{steady:.3f} Vpp")
-    for _ in range(80):
-        middle = math.sqrt(low * high)
-        if model_crossing(linear, middle, esr) < steady:
-            low = middle
-        else:
-            high = middle
+    low, high = geometric_bisection(
+        lambda isat: model_crossing(linear, isat, esr) < steady, low, high, 80)
     isat = math.sqrt(low * high)
     if not abs(model_crossing(linear, isat, esr) / steady - 1) < 1e-3:
         raise BenchError(f"code {code}: no saturation current gives "
@@ -555,8 +554,9 @@ def frozen_time(t, code, valid):
         return None
     rises = np.nonzero(~valid[:-1] & valid[1:])[0] + 1
     last = t[rises[-1]] if rises.size else t[0]
+    # VALID stays high after its last rise, so a later change of CODE is
+    # one with VALID high
     changes = np.nonzero(np.diff(code) != 0)[0] + 1
-    changes = changes[valid[changes]]
     if changes.size:
         last = max(last, t[changes[-1]])
     return float(last)

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from calibrated import BenchError, circuit, setting  # noqa: E402
+from system_post import code_at  # noqa: E402
 
 FREQ = 25e6
 FULL_CODE = 31
@@ -227,8 +228,7 @@ def rising_edges(t, x, level):
 def events(wave, vddd):
     """Full code, AMP_LO's flag, the first trial and the first decision."""
     t = wave["time"]
-    bits = [wave[f"v(c{k})"] > 0.5 * vddd for k in range(5)]
-    code = sum(bit.astype(int) << k for k, bit in enumerate(bits))
+    code = code_at(wave, vddd)
     found = {"code_last": int(code[-1])}
 
     full = np.nonzero(code == FULL_CODE)[0]

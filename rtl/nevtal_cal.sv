@@ -160,8 +160,8 @@ module nevtal_cal (
                     if (count >= bit_end) begin
                         count <= '0;
                         if (bit_index == 3'd0) begin
-                            state  <= FROZEN;
-                            code   <= decided;
+                            state     <= FROZEN;
+                            code      <= decided;
                             valid     <= 1'b1;
                             raises    <= 2'd0;
                             flag_seen <= 1'b0;

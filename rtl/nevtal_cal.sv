@@ -27,6 +27,12 @@ module nevtal_cal (
     localparam logic [COUNT_WIDTH-1:0] WATCHDOG_CYCLES = 14'd8000;
     localparam logic [COUNT_WIDTH-1:0] CHECK_CYCLES    = 14'd2000;
     localparam logic [COUNT_WIDTH-1:0] SHORT_CYCLES    = 14'd16;
+    localparam logic [COUNT_WIDTH-1:0] BEGIN_CYCLES    = 14'd20;
+    localparam logic [COUNT_WIDTH-1:0] EARLY_CYCLES    = 14'd100;
+
+    // Bit 4's trial starts at the flag and is always kept at 50 ohm, so its
+    // wait is about two envelope time constants of the core model at 50 ohm
+    localparam logic [COUNT_WIDTH-1:0] TOP_BIT_CYCLES  = 14'd800;
 
     // Half code in reset, so a held reset cannot overdrive the crystal
     localparam logic [4:0] RESET_CODE = 5'd15;
@@ -83,7 +89,7 @@ module nevtal_cal (
 
     always_comb begin
         case (bit_index)
-            3'd4:    bit_cycles = 14'd2800;
+            3'd4:    bit_cycles = TOP_BIT_CYCLES;
             3'd3:    bit_cycles = 14'd2500;
             3'd2:    bit_cycles = 14'd2100;
             3'd1:    bit_cycles = 14'd1700;
@@ -116,23 +122,35 @@ module nevtal_cal (
     logic [1:0]             raises;
     logic                   flag_seen;
     logic [4:0]             decided;
+    logic                   began_high;
+    logic                   amp_lo_before;
+    logic                   fell;
 
     assign checking = !flag_seen && raises == 2'd0;
 
     // Trial bit set again when the amplitude flag is low
     assign decided = amp_lo ? code : code | (5'd1 << bit_index);
 
+    // A trial that began with the flag high can only fall from there, so it
+    // ends as soon as two successive samples from its 100th cycle on are low.
+    // The level is judged, not its edge, so an earlier fall is not ignored.
+    assign fell = began_high && !amp_lo && !amp_lo_before && count >= EARLY_CYCLES;
+
     always_ff @(posedge CAL_CLK or negedge reset_n) begin
         if (!reset_n) begin
-            state     <= RESET;
-            count     <= '0;
-            code      <= RESET_CODE;
-            bit_index <= 3'd4;
-            valid     <= 1'b0;
-            fail      <= 1'b0;
-            raises    <= 2'd0;
-            flag_seen <= 1'b0;
+            state         <= RESET;
+            count         <= '0;
+            code          <= RESET_CODE;
+            bit_index     <= 3'd4;
+            valid         <= 1'b0;
+            fail          <= 1'b0;
+            raises        <= 2'd0;
+            flag_seen     <= 1'b0;
+            began_high    <= 1'b0;
+            amp_lo_before <= 1'b0;
         end else begin
+            amp_lo_before <= amp_lo;
+
             case (state)
                 RESET: begin
                     state <= START;
@@ -157,7 +175,14 @@ module nevtal_cal (
                 end
 
                 SEARCH: begin
-                    if (count >= bit_end) begin
+                    // A step down in code lowers XOUT at once through the
+                    // Pierce ratio, before the envelope moves, so the trial's
+                    // starting level is taken once the step, the detector and
+                    // the synchroniser have settled.
+                    if (count == '0)          began_high <= 1'b0;
+                    if (count == BEGIN_CYCLES) began_high <= amp_lo;
+
+                    if (count >= bit_end || fell) begin
                         count <= '0;
                         if (bit_index == 3'd0) begin
                             state     <= FROZEN;

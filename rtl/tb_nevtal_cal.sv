@@ -15,6 +15,7 @@ module tb_nevtal_cal;
     localparam real THRESHOLD_HI   = 0.82;    // Vpp at XOUT
     localparam int  LONG_TIMEOUT   = 20000;   // cycles
     localparam int  WATCHDOG       = 8000;    // cycles at full waits
+    localparam int  CHECK_PERIOD   = 2000;    // cycles, first period after the freeze
     localparam real POWER_UP_MS    = 15.0;    // specification's power-up limit
 
     // -------------------------------------------------------------------------
@@ -24,17 +25,18 @@ module tb_nevtal_cal;
     // Steady XOUT amplitude (Vpp) and envelope time constant of the core
     // model at tt, as printed by the model bench (model_pp_code_N and
     // model_tau_us_code_12 of signoff sim signoff/nevtal.toml model --corner
-    // tt), linear between the codes. Each case scales the
-    // curve so that its target is the lowest code above AMP_LO's threshold,
-    // so the curve's shape counts and its unit does not.
+    // tt, with the saturation fitted at codes 4, 16 and 31), linear between
+    // the codes. Each case scales the curve so that its target is the lowest
+    // code above AMP_LO's threshold, so the curve's shape counts and its unit
+    // does not.
     localparam real STEADY_AT_0    = 0.0;
-    localparam real STEADY_AT_8    = 0.5458;
-    localparam real STEADY_AT_16   = 0.9160;
-    localparam real STEADY_AT_24   = 1.0667;
-    localparam real STEADY_AT_31   = 1.0236;
+    localparam real STEADY_AT_8    = 0.4981;
+    localparam real STEADY_AT_16   = 0.8148;
+    localparam real STEADY_AT_24   = 0.9848;
+    localparam real STEADY_AT_31   = 1.0989;
 
     // Envelope time constants near equilibrium
-    localparam real TAU_NEAR_US    = 451.0;   // 50 ohm crystal, model at tt
+    localparam real TAU_NEAR_US    = 329.0;   // 50 ohm crystal, model at tt
     localparam real TAU_SLOW_US    = 1800.0;  // 15 ohm crystal
 
     // -------------------------------------------------------------------------
@@ -256,12 +258,13 @@ module tb_nevtal_cal;
     task automatic case_sequence(input int target, input bit short);
         int waits[5];
         int trials[5];
+        int lengths[5];
         int expected[5];
         int result;
         int length;
 
         if (short) waits = '{16, 16, 16, 16, 16};
-        else       waits = '{2800, 2500, 2100, 1700, 1300};
+        else       waits = '{800, 2500, 2100, 1700, 1300};
         restart_forced(1'b0, short);
 
         cycles(4);
@@ -270,7 +273,8 @@ module tb_nevtal_cal;
         check(CODE == 5'd31 && FAIL == short,
               $sformatf("START without the flag: code %0d FAIL %b", CODE, FAIL));
 
-        // Expected trials of the search
+        // Expected trials of the search. The ideal comparator drops with
+        // the code, so a failed trial begins low and runs its full wait.
         result = 31;
         for (int index = 0; index < 5; index++) begin
             int bit_value = 1 << (4 - index);
@@ -300,11 +304,16 @@ module tb_nevtal_cal;
             check(trials[index] == expected[index],
                   $sformatf("target %0d trial %0d code %0d, expected %0d",
                             target, index, trials[index], expected[index]));
+            lengths[index] = length;
             check(length == waits[index],
                   $sformatf("trial %0d lasted %0d cycles, expected %0d", index, length, waits[index]));
             check(index == 4 || !VALID, "VALID before the last trial");
         end
 
+        if (!short)
+            $display("case  sequence  target %2d at full waits  trials %2d %2d %2d %2d %2d  lasted %4d %4d %4d %4d %4d cycles",
+                     target, trials[0], trials[1], trials[2], trials[3], trials[4],
+                     lengths[0], lengths[1], lengths[2], lengths[3], lengths[4]);
         check(VALID && CODE == result && CODE == target,
               $sformatf("target %0d frozen at %0d, VALID %b", target, CODE, VALID));
         check(!FAIL, "FAIL high when frozen");
@@ -312,6 +321,131 @@ module tb_nevtal_cal;
         check(IN_WINDOW == (CODE >= lo_from && CODE < hi_from),
               $sformatf("IN_WINDOW %b at code %0d, window %0d to %0d", IN_WINDOW, CODE, lo_from, hi_from - 1));
         follow_code = 1'b0;
+    endtask
+
+    // One search trial with AMP_LO forced: high from rise_at, low from low_at
+    // for low_for cycles (0: to the end). Counts are cycles after the trial's
+    // code appeared; -1 never acts.
+    task automatic forced_trial(input int rise_at, input int low_at, input int low_for,
+                                output int trial_code, output int length);
+        trial_code = CODE;
+        length = 0;
+        while (CODE == trial_code && !VALID && length < 4000) begin
+            if (length == rise_at) forced_lo = 1'b1;
+            if (length == low_at)  forced_lo = 1'b0;
+            if (low_for > 0 && length == low_at + low_for) forced_lo = 1'b1;
+            cycles(1);
+            length++;
+        end
+    endtask
+
+    task automatic check_trial(input string label, input int trial_code, input int length,
+                               input int expected_code, input int expected_length,
+                               input int expected_next);
+        $display("case  %-52s code %2d  lasted %4d cycles (expected %4d)  next %2d  VALID %b",
+                 label, trial_code, length, expected_length, CODE, VALID);
+        check(trial_code == expected_code,
+              $sformatf("%s: trial at code %0d, expected %0d", label, trial_code, expected_code));
+        check(length == expected_length,
+              $sformatf("%s: trial lasted %0d cycles, expected %0d", label, length, expected_length));
+        check(CODE == expected_next,
+              $sformatf("%s: code %0d after the trial, expected %0d", label, CODE, expected_next));
+    endtask
+
+    // Leave START at full waits with the flag already high
+    task automatic start_forced_high();
+        int length;
+        restart_forced(1'b1, 1'b0);
+        length = 0;
+        while (CODE != 5'd31 && length < 10) begin
+            cycles(1);
+            length++;
+        end
+        length = 0;
+        while (CODE == 5'd31 && length < 1000) begin
+            cycles(1);
+            length++;
+        end
+        check(length == 512 && CODE == 5'd15,
+              $sformatf("START left after %0d cycles at code %0d", length, CODE));
+    endtask
+
+    // Early decisions at full waits. Counted in CAL_CLK edges from the one
+    // that set the trial's code, AMP_LO falling after edge k is sampled low
+    // by the sequencer from edge k + 3 through the synchroniser, so the trial
+    // ends at edge k + 4, and never before edge 101 (low samples at edges 100
+    // and 101).
+    task automatic case_early();
+        int trial_code;
+        int length;
+
+        start_forced_high();
+
+        // Bit 4 began high, falls long before cycle 100
+        forced_trial(-1, 50, 0, trial_code, length);
+        check_trial("early  bit 4 began high, AMP_LO falls at 50", trial_code, length, 15, 101, 23);
+        check(!VALID, "VALID after bit 4's early end");
+
+        // Bit 3 began low, rises, then a three-cycle low pulse
+        forced_trial(200, 600, 3, trial_code, length);
+        check_trial("early  bit 3 began low, rise at 200, pulse 3 at 600", trial_code, length, 23, 2500, 19);
+
+        // Bit 2 began high, one-cycle glitch after cycle 100
+        forced_trial(-1, 300, 1, trial_code, length);
+        check_trial("early  bit 2 began high, glitch 1 at 300", trial_code, length, 19, 2100, 17);
+
+        // Bit 1 began high, falls after cycle 100
+        forced_trial(-1, 300, 0, trial_code, length);
+        check_trial("early  bit 1 began high, AMP_LO falls at 300", trial_code, length, 17, 304, 18);
+
+        // Bit 0 began low and stays low: full wait, bit set again
+        forced_trial(-1, -1, 0, trial_code, length);
+        check_trial("early  bit 0 began low, AMP_LO low throughout", trial_code, length, 18, 1300, 19);
+        check(VALID && !FAIL, $sformatf("no freeze after bit 0: VALID %b FAIL %b", VALID, FAIL));
+    endtask
+
+    // A step down in code dips XOUT at once through the Pierce ratio, and the
+    // envelope then rises again: the dip must not end the trial
+    task automatic case_early_dip();
+        int trial_code;
+        int length;
+
+        start_forced_high();
+        forced_trial(60, 0, 0, trial_code, length);
+        check_trial("early  bit 4 dips at the code step, high from 60", trial_code, length, 15, 800, 7);
+        forced_lo = 1'b0;
+    endtask
+
+    // Bit 0 ending early freezes as at the end of its wait, and the check
+    // period follows
+    task automatic case_early_freeze();
+        int trial_code;
+        int length;
+        int codes[4] = '{15, 7, 3, 1};
+        int waits[4] = '{800, 2500, 2100, 1700};
+
+        start_forced_high();
+        for (int index = 0; index < 4; index++) begin
+            forced_trial(-1, -1, 0, trial_code, length);
+            check_trial($sformatf("early  bit %0d began high, AMP_LO high throughout", 4 - index),
+                        trial_code, length, codes[index], waits[index], codes[index] >> 1);
+        end
+
+        forced_trial(-1, 30, 0, trial_code, length);
+        check_trial("early  bit 0 began high, AMP_LO falls at 30", trial_code, length, 0, 101, 1);
+        check(VALID && !FAIL, $sformatf("bit 0's early end: VALID %b FAIL %b", VALID, FAIL));
+
+        length = 0;
+        while (CODE == 5'd1 && length < 3 * CHECK_PERIOD) begin
+            cycles(1);
+            length++;
+        end
+        $display("case  early  check period after the early freeze: code %0d after %0d cycles, VALID %b",
+                 CODE, length, VALID);
+        check(length == CHECK_PERIOD && CODE == 5'd2 && VALID,
+              $sformatf("check period after the early freeze: code %0d after %0d cycles, VALID %b, expected 2 after %0d",
+                        CODE, length, VALID, CHECK_PERIOD));
+        forced_lo = 1'b0;
     endtask
 
     // Flag high only inside the blanking, then low: START must hold
@@ -708,6 +842,10 @@ module tb_nevtal_cal;
         case_sequence(21, 1'b1);
         case_sequence(31, 1'b1);
         case_sequence(21, 1'b0);
+        case_sequence(6, 1'b0);
+        case_early();
+        case_early_freeze();
+        case_early_dip();
         case_blanking(1'b1);
         case_blanking(1'b0);
         case_async_reset();

@@ -72,7 +72,7 @@ build/layout/%.gds: layout/%.py
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit and the search at the typical corner
 # ------------------------------------------------------------------------------
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/nevtal.toml system --corner tt --out build/sim/system
 	signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0 \
 	  --out build/sim/calibrated

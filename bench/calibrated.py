@@ -156,7 +156,8 @@ def sweep(code, drive_start, drive_stop, env, workdir, vddd):
 def windows(data, vddd):
     """One row a window of ten cycles on the drive ramp of one sweep: middle
     time, negative resistance, XOUT peak-to-peak, AMP_LO, AMP_HI, VDDA and
-    VDDD currents, drive current, and whether AMP_LO has settled."""
+    VDDD currents, drive current, whether AMP_LO has settled, and twice the
+    amplitude of XOUT's fundamental."""
     wave = measure.read_wrdata(data, ["v(xin)", "v(xout)", "v(amp_lo)",
                                       "v(amp_hi)", "i(vis)", "i(vdda)",
                                       "i(vddd)"])
@@ -181,13 +182,14 @@ def windows(data, vddd):
             -float(np.mean(wave["i(vdda)"][inside])),
             -float(np.mean(wave["i(vddd)"][inside])),
             abs(i),
+            2 * abs(measure.fundamental(t, wave["v(xout)"], FREQ, start, stop)),
         ))
     # The XOUT bias shifts as the drive comes on and steps the detector
     # through its coupling capacitor, so AMP_LO can be high for a few
     # microseconds at the start of the ramp. Windows up to its last fall are
     # not used.
     rows = np.array(rows)
-    return np.column_stack([rows, measure.settled(rows[:, 3] > 0.5)])
+    return np.column_stack([rows[:, :8], measure.settled(rows[:, 3] > 0.5), rows[:, 8]])
 
 
 def trip(rows, column):
@@ -238,6 +240,7 @@ def steady_state(code, guess_pp, env, workdir, vddd):
         return {
             "code": code,
             "xout_pp": float(point[2]),
+            "xout_fundamental_pp": float(point[9]),
             "amp_lo": amp_lo,
             "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
             "drive_a": float(point[7]),

@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrated                                   # noqa: E402
 from calibrated import BenchError, setting, simulate  # noqa: E402
-from nevtal import measure                          # noqa: E402
+from nevtal import corefit, measure                 # noqa: E402
 
 FREQ = 25e6
 OMEGA = 2 * math.pi * FREQ
@@ -25,37 +25,51 @@ BOLTZMANN = 1.380649e-23
 C1 = 3e-15
 L1 = 13.513e-3
 
-# Codes of the two-port fits, codes of the saturation sweeps (near the frozen
-# codes, and full code for START), and each sweep's drive from 0.3 to 1.5 of
-# the steady amplitude expected at its code, 0.7 Vpp at code 11 and rising as
-# its 0.7th power
-LINEAR_CODES = (10, 20, 31)
-SWEEP_CODES = (11, 31)
-PRINT_CODES = (8, 12, 16, 24, 31)
+# Fit codes: the two-port and the saturation sweeps span the search, and none
+# is a code that the search freezes at 50 ohm (9 to 13). Each sweep drives
+# from 0.3 to 1.5 of the steady amplitude expected at its code, 0.7 Vpp at
+# code 11 and rising as its 0.7th power, and the fit keeps its windows up to
+# a little past the ESR crossing.
+FIT_CODES = (4, 16, 31)
+PRINT_CODES = (8, 10, 12, 16, 24, 31)
 SWEEP_SHARES = (0.3, 1.5)
 SWEEP_ATTEMPTS = 3
 WINDOW_CYCLES = 10
+PAST_CROSSING = 1.15
 
 # Bench parts beside the IP in the calibrated bench: each pad, and C0
 PAD = 1e-12
 SHUNT = 3e-12
+SHUNT_Y = np.array([[1j * OMEGA * (PAD + SHUNT), -1j * OMEGA * SHUNT],
+                    [-1j * OMEGA * SHUNT, 1j * OMEGA * (PAD + SHUNT)]])
 
 # Detector ramp at XOUT, in V peak-to-peak
-TRIP_LOW = 0.45
+TRIP_LOW = 0.5
 TRIP_HIGH = 1.0
-TRIP_LEAD = 10e-6
+TRIP_LEAD = 5e-6
 TRIP_CYCLES = 10
-TRIP_BELOW = 0.10
+TRIP_BELOW = 0.12
 TRIP_ABOVE = 0.01
 TRIP_JUMP = 5e-6
 SURVEY_RATE = 20e3   # V/s
 SLOW_RATE = 3e3      # V/s
+
+# Detector steps across AMP_LO's trips: hold, step up, hold, step down
+STEP_BELOW = 0.8
+STEP_ABOVE = 1.2
+STEP_HOLD = 8e-6
+STEP_EDGE = 20e-9
 
 # Power-up run. The code's 1 us lag only smooths the steps: the core's bias
 # settles in 7 to 11 us (startup bench), far inside the envelope's 0.5 ms.
 POWERUP_STEP = 2e-9
 SETTLE_TAUS = 5
 BIAS_TAU = 1e-6
+AVERAGE_TAU = 2e-6
+
+# Search waits of the logic, in CAL_CLK cycles at 1 MHz, bit 4 first
+CLOCK = 1e-6
+BIT_WAITS = (800, 2500, 2100, 1700, 1300)
 
 
 # ------------------------------------------------------------------------------
@@ -75,17 +89,6 @@ def echoed(log, name):
     return value
 
 
-def describing(x):
-    """Fundamental of tanh(x sin) over x, normalised to 1 at small x."""
-    theta = np.linspace(0.0, 2 * np.pi, 721)[:-1]
-    x = np.atleast_1d(np.asarray(x, dtype=float))
-    small = np.abs(x) < 1e-6
-    safe = np.where(small, 1.0, x)
-    value = (np.tanh(np.outer(safe, np.sin(theta))) @ np.sin(theta)
-             ) * 2 / theta.size / safe
-    return np.where(small, 1.0, value)
-
-
 # ------------------------------------------------------------------------------
 # Linear parts: two-port of the IP at 25 MHz, less the load capacitors
 # ------------------------------------------------------------------------------
@@ -102,10 +105,29 @@ def echo_phasors(column):
     return "\n".join(lines)
 
 
-def linear_deck(code, env):
+def core_circuit(code, env):
+    """Deck text of the core alone at a code: bias, DAC, core and loads."""
+    bits = "\n".join(
+        f"VB{k} b{k}s 0 {env['vddd'] * ((code >> k) & 1):.4f}\nRB{k} b{k}s b{k} 1k"
+        for k in range(5))
     return f"""\
-model: two-port of the IP at code {code}, 25 MHz
-{calibrated.circuit(code, shunt=False, **env)}
+.include {env['header']}
+.include {env['netlist']}
+
+VDDA  vdda 0 {env['vdd']}
+IBIAS vdda ibias 10u
+{bits}
+XBIAS vdda ibias vbn 0 bias
+XDAC  vbn b0 b1 b2 b3 b4 idac 0 idac
+XCORE vdda 0 xin xout idac xo_core
+XLOAD xin xout 0 xo_cload
+"""
+
+
+def linear_deck(code, circuit):
+    return f"""\
+model: two-port at code {code}, 25 MHz
+{circuit}
 * load capacitors alone, on nodes of their own
 XREF  rin rout 0 xo_cload
 RREFI rin 0 1g
@@ -142,8 +164,14 @@ def admittance(log, prefix):
     return np.linalg.inv(z)
 
 
-def linear_fit(code, env, workdir):
-    log = simulate(linear_deck(code, env), f"linear{code:02d}", workdir)
+def linear_fit(code, env, workdir, core=False):
+    """Two-port of the IP, or of the core alone, at 25 MHz and its parts."""
+    if core:
+        log = simulate(linear_deck(code, core_circuit(code, env)),
+                       f"core{code:02d}", workdir)
+    else:
+        log = simulate(linear_deck(code, calibrated.circuit(code, shunt=False, **env)),
+                       f"linear{code:02d}", workdir)
     whole = admittance(log, "z")
     load = admittance(log, "r")
     y = whole - load
@@ -164,13 +192,44 @@ def linear_fit(code, env, workdir):
 # Saturation: the core's fundamental current against amplitude
 # ------------------------------------------------------------------------------
 
+def sweep_deck(code, drive_start, drive_stop, data, env):
+    stop = calibrated.SETTLE + calibrated.RAMP
+    return f"""\
+model: core alone at code {code}, drive {drive_start * 1e3:.3f} to {drive_stop * 1e3:.3f} mA
+{core_circuit(code, env)}
+CPADI xin  0 {PAD}
+CPADO xout 0 {PAD}
+C0    xin xout {SHUNT}
+
+* the calibrated bench's drive in place of the motional arm
+BDRV xout nd I = ({drive_start} + ({drive_stop - drive_start})*min(max((time-{calibrated.SETTLE})/{calibrated.RAMP},0),1))
++ * min(time/{calibrated.SOFT},1) * cos(2*pi*{FREQ}*time)
+VIS  nd xin 0
+
+.control
+set num_threads=1
+save xin xout i(vis)
+tran {calibrated.STEP} {stop} 0 {calibrated.STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(xin) v(xout) i(vis)
+.endc
+.end
+"""
+
+
 def sweep_windows(code, drive, y, env, workdir):
-    """XIN amplitude, in-phase transconductance, negative resistance and
-    XOUT peak-to-peak, a row each window of a calibrated-bench sweep."""
+    """XIN amplitude, in-phase transconductance, XOUT phasor over XIN's phase
+    and negative resistance, a row each window of a drive sweep on the core
+    alone, with the calibrated bench's pads, C0 and drive.
+
+    The drive current stands in for the motional arm, so the core's current
+    at XOUT follows from the drive, the pad and C0; less the core's linear
+    admittances it is its in-phase transconductance.
+    """
     name = f"fit{code:02d}_{drive[0] * 1e6:.0f}"
     data = workdir / f"{name}.dat"
-    simulate(calibrated.transient_deck(code, drive[0], drive[1], data.name, env),
-             name, workdir)
+    simulate(sweep_deck(code, drive[0], drive[1], data.name, env), name, workdir)
     wave = measure.read_wrdata(data, ["v(xin)", "v(xout)", "i(vis)"])
     t = wave["time"]
     period = 1.0 / FREQ
@@ -185,136 +244,90 @@ def sweep_windows(code, drive, y, env, workdir):
                    - 1j * OMEGA * SHUNT * (vout - vin))
         rows.append((abs(vin),
                      np.real((into_ip - y[1, 1] * vout) / vin) - np.real(y[0, 1]),
+                     vout / vin * abs(vin),
                      measure.negative_resistance(vin - vout, drive_current),
-                     measure.peak_to_peak(t, wave["v(xout)"], start, stop)))
+                     abs(drive_current)))
         start = stop
-    return [np.array(column) for column in zip(*rows)]
+    return {key: np.array([r[k] for r in rows])
+            for k, key in enumerate(("amplitude", "gain", "swing", "rneg", "drive"))}
 
 
-def saturation_fit(code, linear, esr, env, workdir):
-    """The transistors' steady XOUT amplitude at a code, and the core's
-    in-phase transconductance against XIN amplitude up to it, from a sweep
-    on the calibrated bench.
-
-    The drive current stands in for the motional arm, so the IP's current at
-    XOUT follows from the drive, the pad and C0; less the IP's linear
-    admittances it is the core's in-phase transconductance. XOUT clips near
-    ground at high codes, which a tanh does not follow, so isat is later set
-    where it matters: the model's describing function must cross the ESR at
-    the XOUT amplitude where the transistors do.
-    """
+def saturation_sweep(code, linear, esr, env, workdir):
+    """The windows of one drive sweep at a code, up to a little past the
+    amplitude where the negative resistance falls to the ESR. The drive range
+    moves until the sweep crosses the ESR."""
     expected = 0.7 * (code / 11) ** 0.7
     low, high = SWEEP_SHARES
     for _ in range(SWEEP_ATTEMPTS):
         drive = [share * expected / calibrated.VPP_PER_MA * 1e-3
                  for share in (low, high)]
-        amplitude, gains, rneg, pp = sweep_windows(code, drive, linear["y"],
-                                                   env, workdir)
+        windows = sweep_windows(code, drive, linear["y"], env, workdir)
+        rneg = windows["rneg"]
         if np.all(rneg >= esr):
             low, high = 0.9 * high, 2 * high
         elif np.all(rneg < esr):
             low, high = 0.5 * low, 1.1 * low
         else:
             break
-    crossing = np.nonzero(rneg < esr)[0]
-    if crossing.size == 0 or crossing[0] == 0:
-        raise BenchError(f"code {code}: the fit sweep from {pp[0]:.3f} to "
-                         f"{pp[-1]:.3f} Vpp does not cross {esr} ohm")
-    k = crossing[0]
-    share = (rneg[k - 1] - esr) / (rneg[k - 1] - rneg[k])
-    used = rneg >= esr
-    return {"steady_pp": float(pp[k - 1] + share * (pp[k] - pp[k - 1])),
-            "amplitude": amplitude[used], "gains": gains[used]}
+    below = np.nonzero(windows["rneg"] < esr)[0]
+    if below.size == 0 or below[0] < 2:
+        raise BenchError(f"code {code}: the fit sweep does not cross {esr} ohm "
+                         "inside its windows")
+    reach = PAST_CROSSING * windows["amplitude"][below[0]]
+    used = windows["amplitude"] <= reach
+    return {key: value[used] for key, value in windows.items()} | {"gm": linear["gm"]}
 
 
-def network(linear, isat, amplitude):
-    """Negative resistance and XOUT over XIN of the model's describing
-    function at an XIN amplitude, in the calibrated bench's network."""
-    y = linear["y"].copy()
-    gm = linear["gm"]
-    shunt = np.array([[1j * OMEGA * (PAD + SHUNT), -1j * OMEGA * SHUNT],
-                      [-1j * OMEGA * SHUNT, 1j * OMEGA * (PAD + SHUNT)]])
-    y[1, 0] = y[0, 1] + gm * describing(gm * amplitude / isat)[0]
-    v = np.linalg.solve(y + shunt, np.array([1.0, -1.0]))
-    return -np.real(v[0] - v[1]), abs(v[1] / v[0])
+# ------------------------------------------------------------------------------
+# The model in the calibrated bench's network
+# ------------------------------------------------------------------------------
 
-
-def geometric_bisection(below, low, high, steps):
-    """Narrow [low, high] on a log scale to where below(x) turns false."""
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if below(middle):
-            low = middle
-        else:
-            high = middle
-    return low, high
-
-
-def negative_resistance_at(linear, isat, pp):
-    """The model's negative resistance at an XOUT peak-to-peak."""
-    low, _ = geometric_bisection(
-        lambda amplitude: 2 * amplitude * network(linear, isat, amplitude)[1] < pp,
-        1e-4, 5.0, 60)
-    return network(linear, isat, low)[0]
-
-
-def model_crossing(linear, isat, esr):
-    """XOUT peak-to-peak where the model's describing-function negative
-    resistance, in the calibrated bench's network, equals the ESR."""
-    low, high = 1e-3, 5.0
-    if network(linear, isat, low)[0] < esr:
-        return 0.0
-    if network(linear, isat, high)[0] > esr:
-        return math.inf
-    low, _ = geometric_bisection(
-        lambda amplitude: network(linear, isat, amplitude)[0] > esr, low, high, 60)
-    return 2 * low * network(linear, isat, low)[1]
-
-
-def model_admittance(model, load):
+def model_admittance(model, load, code):
     """Two-port of the model core and the load capacitors at a code, with
     the transconductance left out."""
     feedback = 1 / model["rfb"] + 1j * OMEGA * model["cfb"]
+    gout = model["gout_zero"] + model["gout_step"] * code
+    cin = model["cin_zero"] + (model["cin_step"] + model["cin_curve"] * code) * code
     return load + np.array([
-        [feedback + 1j * OMEGA * model["cin"], -feedback],
-        [-feedback, feedback + model["gout"] + 1j * OMEGA * model["cout"]]])
+        [feedback + 1j * OMEGA * cin, -feedback],
+        [-feedback, feedback + gout + 1j * OMEGA * model["cout"]]])
 
 
 def model_gm(model, code):
     return model["gm_zero"] + (model["gm_step"] + model["gm_curve"] * code) * code
 
 
-def model_steady(model, load, code, esr):
-    """The model's steady XOUT amplitude and envelope time constant at a
-    code, from its describing function in the calibrated bench's network."""
+def model_law(model, code):
+    """In-phase transconductance of the model's law at a code, against XIN
+    amplitude and XOUT's swing (antiphase until the network gives it)."""
     gm = model_gm(model, code)
     isat = (model["isat_step"] + model["isat_curve"] * code) * code
-    linear = {"y": model_admittance(model, load), "gm": gm}
-    pp = model_crossing(linear, isat, esr)
-    if not 0 < pp < math.inf:
-        return pp, None
+    head = model["head_zero"] + model["head_step"] * code
+
+    def gain(amplitude, swing):
+        if swing is None:
+            swing = -amplitude
+        return corefit.core_gain(gm, isat, amplitude, swing, head, model["knee"])[0]
+    return gain
+
+
+def model_steady(model, load, code, esr):
+    """The model's steady XOUT peak-to-peak and envelope time constant at a
+    code, from its describing function in the calibrated bench's network."""
+    y = model_admittance(model, load, code)
+    law = model_law(model, code)
+
+    def resistance(amplitude):
+        return corefit.network(y, law, amplitude, SHUNT_Y)[0]
+
+    amplitude = corefit.crossing(resistance, esr)
+    if not 0 < amplitude < math.inf:
+        return amplitude, None
+    pp = 2 * amplitude * abs(corefit.network(y, law, amplitude, SHUNT_Y)[1])
 
     # tau = 2 L1 / (A dRneg/dA) at the equilibrium
-    def rneg(scale):
-        return negative_resistance_at(linear, isat, pp * scale)
-    slope = (rneg(0.99) - rneg(1.01)) / 0.02
+    slope = (resistance(0.99 * amplitude) - resistance(1.01 * amplitude)) / 0.02
     return pp, 2 * L1 / slope if slope > 0 else None
-
-
-def match_isat(linear, esr, steady, code):
-    """Saturation current that puts the model's crossing at the transistor's
-    XOUT amplitude. The model's XOUT amplitude rises with isat."""
-    low, high = 1e-7, 1e-1
-    if not model_crossing(linear, low, esr) < steady < model_crossing(linear, high, esr):
-        raise BenchError(f"code {code}: no saturation current gives "
-                         f"{steady:.3f} Vpp")
-    low, high = geometric_bisection(
-        lambda isat: model_crossing(linear, isat, esr) < steady, low, high, 80)
-    isat = math.sqrt(low * high)
-    if not abs(model_crossing(linear, isat, esr) / steady - 1) < 1e-3:
-        raise BenchError(f"code {code}: no saturation current gives "
-                         f"{steady:.3f} Vpp")
-    return isat
 
 
 # ------------------------------------------------------------------------------
@@ -349,11 +362,11 @@ CHI  amp_hi 0 5f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xout amp_lo amp_hi
+save xout vpk amp_lo amp_hi
 tran 2n {points[-1][0]:.6e} 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(xout) v(amp_lo) v(amp_hi)
+wrdata {data} v(xout) v(vpk) v(amp_lo) v(amp_hi)
 .endc
 .end
 """
@@ -382,10 +395,10 @@ def trip_windows(points, name, vmid, env, workdir):
 def trip_fit(vmid, env, workdir):
     """Trips at XOUT on a slow envelope.
 
-    A quick rising survey finds each rise; the detector follows a rising
-    envelope at once, so the survey's rise is close. A falling envelope is
-    followed only at the detector's droop, so each comparator then gets a
-    slow triangle from 10 % below its survey rise to 1 % above it and back.
+    A quick rising survey finds each rise, late by the comparator's delay
+    (about 2 us, 40 mV at 20 mV/us). Each comparator then gets a slow
+    triangle from 12 % below its survey rise to 1 % above it and back, which
+    spans its rise and its fall.
     """
     survey = [(0.0, TRIP_LOW), (TRIP_LEAD, TRIP_LOW),
               (TRIP_LEAD + (TRIP_HIGH - TRIP_LOW) / SURVEY_RATE, TRIP_HIGH)]
@@ -419,20 +432,44 @@ def trip_fit(vmid, env, workdir):
     return trips
 
 
+def step_fit(vmid, trips, env, workdir):
+    """The window model's follower and filter from the detector's response
+    to an envelope step up across AMP_LO's rise and back down.
+
+    The hold node's rise gives the attack, its slope on the way down the
+    droop (over the detector's gain, so in XOUT peak volts), and AMP_LO's
+    fall after the step down the comparator's input filter.
+    """
+    rise = trips["lo_rise"]
+    fall = trips["lo_fall"] if trips["lo_fall"] is not None else rise
+    if rise is None:
+        return None
+    low, high = STEP_BELOW * fall, STEP_ABOVE * rise
+    up, down = STEP_HOLD, 2 * STEP_HOLD
+    points = [(0.0, low), (up, low), (up + STEP_EDGE, high),
+              (down, high), (down + STEP_EDGE, low), (3 * STEP_HOLD, low)]
+    name = "steps"
+    data = workdir / f"{name}.dat"
+    simulate(trip_deck(vmid, points, data.name, env), name, workdir)
+    wave = measure.read_wrdata(data, ["v(xout)", "v(vpk)", "v(amp_lo)"])
+    t = wave["time"]
+    settle = 2e-6
+    levels = {}
+    for key, end in (("low", up), ("high", down)):
+        levels[key] = (0.5 * measure.peak_to_peak(t, wave["v(xout)"], end - settle, end),
+                       float(np.mean(wave["v(vpk)"][(t > end - settle) & (t < end)])))
+    return corefit.window_fit(t, wave["v(vpk)"], wave["v(amp_lo)"] > 0.5 * env["vddd"],
+                              levels, up + STEP_EDGE, down + STEP_EDGE, fall)
+
+
 # ------------------------------------------------------------------------------
 # Power-up on the model with the crystal and the logic
 # ------------------------------------------------------------------------------
 
-def powerup_deck(model, trips, esr, temp, stop, hold, no_valid, reset_ms,
-                 data, env):
+def powerup_deck(model, window, esr, temp, run, data, env):
     # Thermal amplitude of the motional arm: kT per mode, as a peak voltage
     vpre = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / C1)
-    never = 10.0 * trips["swept_pp"]
-    lo_rise = trips["lo_rise"] if trips["lo_rise"] is not None else never
-    lo_fall = trips["lo_fall"] if trips["lo_fall"] is not None else lo_rise
-    hi_rise = trips["hi_rise"] if trips["hi_rise"] is not None else never
-    hi_fall = trips["hi_fall"] if trips["hi_fall"] is not None else hi_rise
-    release = reset_ms * 1e-3 if reset_ms else 1e-6
+    release = run["reset_ms"] * 1e-3 if run["reset_ms"] else 1e-6
     vddd = env["vddd"]
     return f"""\
 model: power-up at {esr} ohm
@@ -458,9 +495,11 @@ NCORE xin xout l0 l1 l2 l3 l4 core
 .model core xo_core_model vlogic={vddd}
 + gm_zero={model['gm_zero']:.6e} gm_step={model['gm_step']:.6e} gm_curve={model['gm_curve']:.6e}
 + isat_step={model['isat_step']:.6e} isat_curve={model['isat_curve']:.6e}
-+ gout={model['gout']:.6e} rfb={model['rfb']:.6e}
-+ cin={model['cin']:.6e} cout={model['cout']:.6e} cfb={model['cfb']:.6e}
-+ vmid={model['vmid']:.6f} tbias={BIAS_TAU}
++ head_zero={model['head_zero']:.6f} head_step={model['head_step']:.6e} knee={model['knee']:.6f}
++ gout_zero={model['gout_zero']:.6e} gout_step={model['gout_step']:.6e} rfb={model['rfb']:.6e}
++ cin_zero={model['cin_zero']:.6e} cin_step={model['cin_step']:.6e} cin_curve={model['cin_curve']:.6e}
++ cout={model['cout']:.6e} cfb={model['cfb']:.6e}
++ vmid={model['vmid']:.6f} tbias={BIAS_TAU} taverage={AVERAGE_TAU}
 XLOAD xin xout 0 xo_cload
 CPADI xin  0 1p
 CPADO xout 0 1p
@@ -469,7 +508,9 @@ XXTAL xin xout crystal r1={esr} vpre={vpre:.6e}
 * amplitude window model
 NWIN  xout amp_lo amp_hi window
 .model window amp_window_model vlogic={vddd}
-+ lo_rise={lo_rise:.6f} lo_fall={lo_fall:.6f} hi_rise={hi_rise:.6f} hi_fall={hi_fall:.6f}
++ lo_rise={window['lo_rise']:.6f} lo_fall={window['lo_fall']:.6f}
++ hi_rise={window['hi_rise']:.6f} hi_fall={window['hi_fall']:.6f}
++ tattack={window['tattack']:.4e} droop={window['droop']:.4e} tfilter={window['tfilter']:.4e}
 
 * logic through d_cosim, built by Verilator
 AIN  [amp_hi amp_lo wait_short rst_n cal_clk] [d_hi d_lo d_ws d_rst d_clk] to_digital
@@ -495,13 +536,13 @@ CPW2  mp 0 1u
 
 * Stop monitors: VALID and AMP_LO both high for the hold time, or VALID
 * never high by the no-VALID time
-BHOLD 0 held I = (v(valid) > {0.5 * vddd} && v(amp_lo) > {0.5 * vddd}) ? {1 / hold:.6e} : -1e6 * v(held)
+BHOLD 0 held I = (v(valid) > {0.5 * vddd} && v(amp_lo) > {0.5 * vddd}) ? {1 / run['hold']:.6e} : -1e6 * v(held)
 CHOLD held 0 1
 RHOLD held 0 1e12
 BSEEN 0 seen I = v(valid) > {0.5 * vddd} ? 1e6 : 0
 CSEEN seen 0 1
 RSEEN seen 0 1e12
-BNONE none 0 V = (time > {no_valid:.6e} && v(seen) < 0.5) ? 1 : 0
+BNONE none 0 V = (time > {run['no_valid']:.6e} && v(seen) < 0.5) ? 1 : 0
 
 .options method=trap interp
 .control
@@ -511,7 +552,7 @@ set num_threads=1
 save held none ms mp amp_lo amp_hi valid fail l0 l1 l2 l3 l4
 stop when v(held) > 1
 stop when v(none) > 0.5
-tran 1u {stop:.6e} 0 {POWERUP_STEP}
+tran 1u {run['stop']:.6e} 0 {run['step']:.3e}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(ms) v(mp) v(amp_lo) v(amp_hi) v(valid) v(fail) v(l0) v(l1) v(l2) v(l3) v(l4)
@@ -520,11 +561,10 @@ wrdata {data} v(ms) v(mp) v(amp_lo) v(amp_hi) v(valid) v(fail) v(l0) v(l1) v(l2)
 """
 
 
-def powerup(model, trips, esr, temp, stop, hold, no_valid, reset_ms, env,
-            workdir):
+def powerup(model, window, esr, temp, run, env, workdir):
     data = workdir / "powerup.dat"
-    simulate(powerup_deck(model, trips, esr, temp, stop, hold, no_valid,
-                          reset_ms, data.name, env), "powerup", workdir)
+    simulate(powerup_deck(model, window, esr, temp, run, data.name, env),
+             "powerup", workdir)
     names = ["v(ms)", "v(mp)", "v(amp_lo)", "v(amp_hi)", "v(valid)",
              "v(fail)"] + [f"v(l{k})" for k in range(5)]
     wave = measure.read_wrdata(data, names)
@@ -562,11 +602,61 @@ def frozen_time(t, code, valid):
     return float(last)
 
 
+def search_trials(t, code, valid, clock=CLOCK, waits=BIT_WAITS):
+    """The five trials of the search that ends at VALID's first rise, bit 4
+    first: trial code, length in clock cycles, whether it ended before its
+    wait, and whether its bit was kept clear. None when VALID never rose."""
+    t, code, valid = np.asarray(t), np.asarray(code), np.asarray(valid, dtype=bool)
+    if not (t.size == code.size == valid.size) or t.size < 2:
+        raise ValueError("time, code and VALID must be equal, non-trivial series")
+    rises = np.nonzero(~valid[:-1] & valid[1:])[0] + 1
+    if rises.size == 0:
+        return None
+    end = rises[0]
+    starts = np.nonzero((code[:-1] == 31) & (code[1:] == 15))[0] + 1
+    starts = starts[starts <= end]
+    if starts.size == 0:
+        raise ValueError("no search from code 31 before VALID rose")
+    changes = [k for k in np.nonzero(np.diff(code) != 0)[0] + 1
+               if starts[-1] < k < end]
+    bounds = [starts[-1]] + changes + [end]
+    if len(bounds) != 6:
+        raise ValueError(f"{len(bounds) - 1} trials between the search's start "
+                         "and VALID, not 5")
+    trials = []
+    for index, bit in enumerate(range(4, -1, -1)):
+        first, last = bounds[index], bounds[index + 1]
+        cycles = int(round((t[last] - t[first]) / clock))
+        after = int(code[last])
+        trials.append({"bit": bit, "code": int(code[first]), "cycles": cycles,
+                       "early": cycles < waits[index] - 1,
+                       "kept": not (after >> bit) & 1})
+    return trials
+
+
 def report_trip(name, value, swept):
     if value is None:
         print(f"{name}_pp: not seen up to {swept:.4f} Vpp, beyond the sweep")
     else:
         print(f"{name}_pp = {value:.4f}")
+
+
+def window_parameters(trips, steps):
+    """Trips and follower of the window model. The trips are referred to the
+    follower's held level, which lies below the crest, so the model's flags
+    toggle where the transistors' do; a trip never seen is put out of reach,
+    so the model never raises that flag."""
+    follower = (steps if steps is not None else
+                {"tattack": 0.3e-6, "droop": 60e3, "tfilter": 1e-6})
+    window = {key: follower[key] for key in ("tattack", "droop", "tfilter")}
+    never = 10.0 * trips["swept_pp"]
+    levels = {"lo_rise": trips["lo_rise"], "hi_rise": trips["hi_rise"]}
+    levels["lo_fall"] = trips["lo_fall"] if trips["lo_fall"] is not None else levels["lo_rise"]
+    levels["hi_fall"] = trips["hi_fall"] if trips["hi_fall"] is not None else levels["hi_rise"]
+    for key, pp in levels.items():
+        window[key] = never if pp is None else 2 * corefit.held_level(
+            pp / 2, window["tattack"], window["droop"])
+    return window
 
 
 def main():
@@ -576,14 +666,10 @@ def main():
     parser.add_argument("--no-valid-ms", type=float, default=16.0)
     parser.add_argument("--reset-ms", type=float, default=0.0,
                         help="RST_N held low this long")
+    parser.add_argument("--step-ns", type=float, default=POWERUP_STEP * 1e9,
+                        help="largest time step of the power-up run")
     parser.add_argument("--no-agreement", action="store_true")
-    parser.add_argument("--sweep-codes", default=",".join(map(str, SWEEP_CODES)),
-                        help="codes of the saturation sweeps, comma-separated")
     args = parser.parse_args()
-    sweep_codes = tuple(sorted({int(code) for code in args.sweep_codes.split(",")}))
-    if len(sweep_codes) < 2 or not all(1 <= code <= 31 for code in sweep_codes):
-        raise BenchError(f"--sweep-codes {args.sweep_codes}: two or more codes "
-                         "from 1 to 31 are needed")
 
     # the calibrated bench's method, at this bench's ESR
     calibrated.ESR = args.esr
@@ -600,44 +686,45 @@ def main():
         if not (root / "build" / "model" / part).is_file():
             raise BenchError(f"build/model/{part} is missing: run make model")
 
-    # fit
-    linear = {code: linear_fit(code, env, workdir)
-              for code in sorted(set(LINEAR_CODES + sweep_codes))}
-    saturation = {code: saturation_fit(code, linear[code], args.esr, env,
-                                       workdir) for code in sweep_codes}
-    model = dict(zip(("gm_curve", "gm_step", "gm_zero"), np.polyfit(
-        list(linear), [fit["gm"] for fit in linear.values()], 2)))
-    # Each sweep code's crossing is matched in the model's own network (its
-    # averaged linear parts and its gm at the code), the one that the
-    # power-up simulates.
-    for key in ("gout", "rfb", "cin", "cout", "cfb", "vmid"):
-        model[key] = float(np.mean([linear[c][key] for c in LINEAR_CODES]))
-    load = linear[LINEAR_CODES[-1]]["load"]
-    for code, fit in saturation.items():
-        network_at = {"y": model_admittance(model, load), "gm": model_gm(model, code)}
-        fit["isat"] = match_isat(network_at, args.esr, fit["steady_pp"], code)
-        fitted = network_at["gm"] * describing(network_at["gm"] * fit["amplitude"]
-                                               / fit["isat"])
-        fit["current_error_pct"] = float(100 * np.sqrt(np.mean(
-            ((fitted - fit["gains"]) / fit["gains"]) ** 2)))
+    # ---------------------------------------------------------------- fit
+    linear = {code: linear_fit(code, env, workdir) for code in FIT_CODES}
+    core = {code: linear_fit(code, env, workdir, core=True) for code in FIT_CODES}
+    sweeps = {code: saturation_sweep(code, core[code], args.esr, env, workdir)
+              for code in FIT_CODES}
+    alone = corefit.fit_saturation(sweeps, headroom=False)
+    law = corefit.fit_saturation(sweeps)
 
-    # isat = step code + curve code^2, through the origin: no bias, no
-    # current. A straight line with an intercept put the model 18 % high at
-    # code 8 at ss_cold.
-    codes = np.array(sweep_codes, dtype=float)
+    model = dict(zip(("gm_curve", "gm_step", "gm_zero"), np.polyfit(
+        FIT_CODES, [core[c]["gm"] for c in FIT_CODES], 2)))
+    model |= dict(zip(("cin_curve", "cin_step", "cin_zero"), np.polyfit(
+        FIT_CODES, [linear[c]["cin"] for c in FIT_CODES], 2)))
+    model |= dict(zip(("gout_step", "gout_zero"), np.polyfit(
+        FIT_CODES, [linear[c]["gout"] for c in FIT_CODES], 1)))
+    for key in ("rfb", "cout", "cfb", "vmid"):
+        model[key] = float(np.mean([linear[c][key] for c in FIT_CODES]))
+    load = linear[FIT_CODES[-1]]["load"]
+
+    # isat through the origin: no bias, no current
+    codes = np.array(FIT_CODES, dtype=float)
     (model["isat_step"], model["isat_curve"]), *_ = np.linalg.lstsq(
         np.column_stack([codes, codes ** 2]),
-        np.array([saturation[c]["isat"] for c in sweep_codes]), rcond=None)
-    for code in linear:
+        np.array([law["isat"][c] for c in FIT_CODES]), rcond=None)
+    model["head_zero"], model["head_step"] = law["headroom"]
+    model["knee"] = law["knee"]
+
+    for code in FIT_CODES:
         print(f"fit_code_{code}_gm_ms = {linear[code]['gm'] * 1e3:.4f}")
-    for code in sweep_codes:
-        print(f"fit_code_{code}_isat_ua = {saturation[code]['isat'] * 1e6:.3f}")
-        print(f"fit_code_{code}_steady_pp = {saturation[code]['steady_pp']:.4f}")
-        print(f"fit_code_{code}_current_error_pct = "
-              f"{saturation[code]['current_error_pct']:.2f}")
-    for key, scale, unit in (("gout", 1e6, "us"), ("rfb", 1e-6, "mohm"),
-                             ("cin", 1e15, "ff"), ("cout", 1e15, "ff"),
-                             ("cfb", 1e15, "ff"), ("vmid", 1, "v")):
+        print(f"fit_code_{code}_isat_ua = {law['isat'][code] * 1e6:.3f}")
+        print(f"fit_code_{code}_windows = {sweeps[code]['amplitude'].size}")
+        print(f"fit_code_{code}_tanh_error_pct = {alone['error_pct'][code]:.2f}")
+        print(f"fit_code_{code}_current_error_pct = {law['error_pct'][code]:.2f}")
+    for key, scale, unit in (("gout_zero", 1e6, "us"), ("gout_step", 1e6, "us"),
+                             ("rfb", 1e-6, "mohm"), ("cin_zero", 1e15, "ff"),
+                             ("cin_step", 1e15, "ff"), ("cin_curve", 1e15, "ff"),
+                             ("cout", 1e15, "ff"),
+                             ("cfb", 1e15, "ff"), ("vmid", 1, "v"),
+                             ("head_zero", 1, "v"), ("head_step", 1e3, "mv"),
+                             ("knee", 1, "v")):
         print(f"model_{key}_{unit} = {model[key] * scale:.4f}")
 
     # the model's own steady amplitude and envelope time constant per code
@@ -647,15 +734,31 @@ def main():
         if tau is not None:
             print(f"model_tau_us_code_{code} = {tau * 1e6:.1f}")
 
+    # ---------------------------------------------------------------- trips
     trips = trip_fit(model["vmid"], env, workdir)
     for name in ("lo_rise", "lo_fall", "hi_rise", "hi_fall"):
         report_trip(f"amp_{name}", trips[name], trips["swept_pp"])
+    steps = step_fit(model["vmid"], trips, env, workdir)
+    if steps is None:
+        print("window_steps: AMP_LO never rose, so the follower keeps its defaults")
+    else:
+        print(f"detector_gain = {steps['gain']:.4f}")
+        print(f"detector_attack_ns = {steps['attack_s'] * 1e9:.1f}")
+        print(f"detector_droop_mv_us = {steps['droop'] * 1e-3 * steps['gain']:.2f}")
+        print(f"amp_lo_step_delay_us = {steps['lo_delay_s'] * 1e6:.3f}")
+        print(f"window_tattack_ns = {steps['tattack'] * 1e9:.2f}")
+        print(f"window_droop_v_ms = {steps['droop'] * 1e-3:.2f}")
+        print(f"window_tfilter_us = {steps['tfilter'] * 1e6:.3f}")
+    window = window_parameters(trips, steps)
+    for name in ("lo_rise", "lo_fall", "hi_rise", "hi_fall"):
+        print(f"window_{name}_held_pp = {window[name]:.4f}")
 
-    # power-up
-    hold = SETTLE_TAUS * 2 * L1 / args.esr
-    run = powerup(model, trips, args.esr, temp, args.stop_ms * 1e-3, hold,
-                  args.no_valid_ms * 1e-3, args.reset_ms, env, workdir)
-    t, code, valid = run["time"], run["code"], run["valid"]
+    # ---------------------------------------------------------------- power-up
+    run = {"stop": args.stop_ms * 1e-3, "hold": SETTLE_TAUS * 2 * L1 / args.esr,
+           "no_valid": args.no_valid_ms * 1e-3, "reset_ms": args.reset_ms,
+           "step": args.step_ns * 1e-9}
+    result = powerup(model, window, args.esr, temp, run, env, workdir)
+    t, code, valid = result["time"], result["code"], result["valid"]
     length_ms = t[-1] * 1e3
     frozen = frozen_time(t, code, valid)
     if frozen is None:
@@ -665,21 +768,27 @@ def main():
     else:
         print(f"frozen_ms = {frozen * 1e3:.3f}")
         print(f"valid_ms = {t[np.nonzero(valid)[0][0]] * 1e3:.3f}")
-    settled = bool(valid[-1] and run["amp_lo"][-1])
+    trials = search_trials(t, code, valid)
+    for trial in trials or []:
+        print(f"bit_{trial['bit']}_trial = code {trial['code']}, "
+              f"{trial['cycles']} cycles, "
+              f"{'ended early' if trial['early'] else 'full wait'}, "
+              f"bit {'kept' if trial['kept'] else 'set again'}")
+    settled = bool(valid[-1] and result["amp_lo"][-1])
     print(f"run_ms = {length_ms:.3f}")
     print(f"run_settled = {int(settled)}")
     print(f"frozen_code = {int(code[-1])}")
-    steady = float(np.mean(run["pp"][t > t[-1] - 50e-6]))
+    steady = float(np.mean(result["pp"][t > t[-1] - 50e-6]))
     print(f"model_xout_pp = {steady:.4f}")
-    print(f"drive_peak_uw = {run['drive_uw'].max():.2f}")
+    print(f"drive_peak_uw = {result['drive_uw'].max():.2f}")
     if args.reset_ms:
         held = t <= args.reset_ms * 1e-3
-        print(f"drive_reset_uw = {run['drive_uw'][held][-1]:.2f}")
-        print(f"reset_xout_pp = {run['pp'][held][-1]:.4f}")
+        print(f"drive_reset_uw = {result['drive_uw'][held][-1]:.2f}")
+        print(f"reset_xout_pp = {result['pp'][held][-1]:.4f}")
     start = code == 31
     if start.any():
-        print(f"drive_peak_start_uw = {run['drive_uw'][start].max():.2f}")
-        over = run["drive_uw"] > 100.0
+        print(f"drive_peak_start_uw = {result['drive_uw'][start].max():.2f}")
+        over = result["drive_uw"] > 100.0
         print(f"drive_over_100uw_ms = {np.count_nonzero(over) * 1e-3:.3f}")
     else:
         print("drive_peak_start_uw: code 31 not seen")
@@ -687,16 +796,25 @@ def main():
     if args.no_agreement:
         return 0
 
-    # Transistors at the same code, the calibrated bench's method. A fit
-    # sweep at that code already crossed the ESR on the same bench.
+    # ---------------------------------------------------------------- agreement
+    # A transistor run of its own at the frozen code, the calibrated bench's
+    # method; the fit sweeps are never reused for it, and only set the first
+    # drive guess (XOUT per mA of drive at the middle fit code's crossing).
+    if frozen is None:
+        raise BenchError("no frozen code to compare with the transistors")
+    middle = sweeps[FIT_CODES[1]]
+    calibrated.VPP_PER_MA = float(2 * abs(middle["swing"][-1]) / (middle["drive"][-1] * 1e3))
     final = int(code[-1])
-    if final in saturation:
-        transistor = saturation[final]["steady_pp"]
-        print(f"transistor_run = fit sweep at code {final}")
-    else:
-        transistor = calibrated.steady_state(final, max(steady, 0.3), env,
-                                             workdir, vddd)["xout_pp"]
-    print(f"transistor_xout_pp = {transistor:.4f}")
+    if final in FIT_CODES:
+        print(f"transistor_run: code {final} is a fit code; the comparison "
+              "below is still a run of its own")
+    # Both amplitudes are twice XOUT's fundamental: the transistors' XOUT
+    # clips near VSS, so its peak-to-peak runs about 5 % above that, and the
+    # model's probe takes the rms of a near sine.
+    run = calibrated.steady_state(final, max(steady, 0.3), env, workdir, vddd)
+    transistor = run["xout_fundamental_pp"]
+    print(f"transistor_xout_pp = {run['xout_pp']:.4f}")
+    print(f"transistor_fundamental_pp = {transistor:.4f}")
     error = 100 * abs(steady - transistor) / transistor
     print(f"amplitude_error_pct = {error:.2f}")
     return 0

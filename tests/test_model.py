@@ -15,31 +15,6 @@ from model import BenchError                        # noqa: E402
 
 
 # ------------------------------------------------------------------------------
-# describing
-# ------------------------------------------------------------------------------
-
-def test_describing_small_signal():
-    assert model.describing(1e-9)[0] == 1.0
-    assert model.describing(0.1)[0] == pytest.approx(1 - 0.1**2 / 4 + 0.1**4 / 12, abs=1e-7)
-
-
-@pytest.mark.parametrize("x", [200.0, 1000.0])
-def test_describing_hard_limit(x):
-    assert model.describing(x)[0] == pytest.approx(4 / (math.pi * x), rel=1e-3)
-
-
-def test_describing_against_integral():
-    theta = np.linspace(0, 2 * np.pi, 200001)
-    expected = np.trapezoid(np.tanh(1.5 * np.sin(theta)) * np.sin(theta), theta) / (1.5 * np.pi)
-    assert model.describing(1.5)[0] == pytest.approx(expected, abs=1e-7)
-
-
-def test_describing_falls():
-    values = model.describing(np.logspace(-2, 3, 300))
-    assert np.all(np.diff(values) < 0)
-
-
-# ------------------------------------------------------------------------------
 # echoed and admittance
 # ------------------------------------------------------------------------------
 
@@ -106,101 +81,6 @@ def test_admittance_missing_or_garbled():
 
 
 # ------------------------------------------------------------------------------
-# Describing-function network
-# ------------------------------------------------------------------------------
-
-# Pierce core alone: gm from XIN into XOUT, load capacitors to ground. With the
-# pads and C0 of the calibrated bench added, the pins see the classic
-# -gm C1 C2 / ((gm C0)^2 + w^2 (C1 C2 + C0 (C1 + C2))^2).
-CIN = 10e-12
-COUT = 30e-12
-C1 = CIN + model.PAD
-C2 = COUT + model.PAD
-C0 = model.SHUNT
-ESR = 50.0
-GM = 20e-3
-
-
-def pierce(gm, loss=0.0):
-    y = np.array([[loss + 1j * model.OMEGA * CIN, -loss],
-                  [gm - loss, loss + 1j * model.OMEGA * COUT]])
-    return {"y": y, "gm": gm}
-
-
-def pierce_resistance(g):
-    span = C1 * C2 + C0 * (C1 + C2)
-    return g * C1 * C2 / ((g * C0)**2 + (model.OMEGA * span)**2)
-
-
-def needed_gm():
-    """Smaller root of pierce_resistance(g) = ESR."""
-    span = C1 * C2 + C0 * (C1 + C2)
-    root = math.sqrt((C1 * C2)**2 - (2 * ESR * C0 * model.OMEGA * span)**2)
-    return (C1 * C2 - root) / (2 * ESR * C0**2)
-
-
-def test_network_small_signal():
-    resistance, ratio = model.network(pierce(GM), 1.0, 1e-3)
-    assert resistance == pytest.approx(pierce_resistance(GM), rel=1e-9)
-    assert resistance > 0
-    assert ratio == pytest.approx(math.hypot(C1, GM / model.OMEGA) / C2, rel=1e-9)
-
-
-def test_network_passive():
-    resistance, ratio = model.network(pierce(0.0), 1.0, 1e-3)
-    assert ratio == pytest.approx(C1 / C2, rel=1e-9)
-    assert model.network(pierce(0.0, loss=1e-6), 1.0, 1e-3)[0] < 0
-
-
-def test_network_compressed():
-    x = 40.0
-    resistance = model.network(pierce(GM), GM / x, 1.0)[0]
-    assert resistance == pytest.approx(pierce_resistance(GM * model.describing(x)[0]),
-                                       rel=1e-9)
-
-
-# ------------------------------------------------------------------------------
-# model_crossing and match_isat
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("isat", [100e-6, 1e-3])
-def test_crossing_hard_limit(isat):
-    # Deep in compression gm N = 4 isat / (pi A) at the XIN amplitude A
-    g = needed_gm()
-    amplitude = 4 * isat / (math.pi * g)
-    expected = 2 * amplitude * math.hypot(C1, g / model.OMEGA) / C2
-    assert model.model_crossing(pierce(GM), isat, ESR) == pytest.approx(expected, rel=2e-3)
-
-
-def test_crossing_scales_with_isat():
-    low = model.model_crossing(pierce(GM), 150e-6, ESR)
-    high = model.model_crossing(pierce(GM), 300e-6, ESR)
-    assert 0 < low < high < math.inf
-    assert high / low == pytest.approx(2.0, rel=1e-6)
-
-
-def test_crossing_out_of_range():
-    assert model.model_crossing(pierce(0.5 * needed_gm()), 1e-3, ESR) == 0.0
-    assert model.model_crossing(pierce(GM), 1.0, ESR) == math.inf
-
-
-def test_match_isat():
-    isat = model.match_isat(pierce(GM), ESR, 0.7, 31)
-    assert model.model_crossing(pierce(GM), isat, ESR) == pytest.approx(0.7, rel=1e-6)
-
-
-def test_match_isat_no_start():
-    with pytest.raises(BenchError, match="code 7"):
-        model.match_isat(pierce(0.5 * needed_gm()), ESR, 0.7, 7)
-
-
-@pytest.mark.parametrize("steady", [1e-6, 50.0])
-def test_match_isat_unreachable(steady):
-    with pytest.raises(BenchError):
-        model.match_isat(pierce(GM), ESR, steady, 31)
-
-
-# ------------------------------------------------------------------------------
 # frozen_time
 # ------------------------------------------------------------------------------
 
@@ -233,3 +113,66 @@ def test_frozen_steady_and_low():
 def test_frozen_garbled(t, code, valid):
     with pytest.raises(ValueError):
         model.frozen_time(t, code, valid)
+
+
+# ------------------------------------------------------------------------------
+# search_trials
+# ------------------------------------------------------------------------------
+
+def search_record(lengths, codes, valid_at_end=True):
+    """A run sampled every clock cycle: 50 cycles of START at code 31, then
+    one trial a length, VALID rising at the last boundary."""
+    code = [31] * 50
+    for length, value in zip(lengths, codes):
+        code += [value] * length
+    code += [codes[-1] if len(codes) == len(lengths) else code[-1]] * 30
+    valid = [0] * (50 + sum(lengths)) + [1 if valid_at_end else 0] * 30
+    t = np.arange(len(code)) * model.CLOCK
+    return t, np.array(code), np.array(valid)
+
+
+def test_trials_kept_and_set_again():
+    waits = (40, 30, 30, 20, 20)
+    # target 10: 15 kept, 7 set again (15 -> 11), 11 kept, 9 set again, 10 kept
+    t, code, valid = search_record([40, 12, 30, 20, 20], [15, 7, 11, 9, 10])
+    trials = model.search_trials(t, code, valid, waits=waits)
+    assert [x["code"] for x in trials] == [15, 7, 11, 9, 10]
+    assert [x["cycles"] for x in trials] == [40, 12, 30, 20, 20]
+    assert [x["early"] for x in trials] == [False, True, False, False, False]
+    assert [x["kept"] for x in trials] == [True, False, True, False, True]
+
+
+def test_trials_without_valid():
+    t, code, valid = search_record([40, 30], [15, 7], valid_at_end=False)
+    assert model.search_trials(t, code, valid) is None
+
+
+def test_trials_miscounted():
+    t, code, valid = search_record([40, 30, 30, 20, 20, 5], [15, 7, 11, 9, 10, 12])
+    with pytest.raises(ValueError, match="trials"):
+        model.search_trials(t, code, valid)
+    with pytest.raises(ValueError):
+        model.search_trials(t[:-1], code, valid)
+
+
+# ------------------------------------------------------------------------------
+# window_parameters
+# ------------------------------------------------------------------------------
+
+def test_window_unseen_trips_out_of_reach():
+    trips = {"swept_pp": 1.0, "lo_rise": 0.66, "lo_fall": None,
+             "hi_rise": None, "hi_fall": None}
+    window = model.window_parameters(trips, None)
+    assert window["lo_fall"] == window["lo_rise"] < 0.66
+    assert window["hi_rise"] == window["hi_fall"] == 10.0
+
+
+def test_window_trips_follow_the_held_level():
+    # with droop the held level, and so each referred trip, lies below the
+    # crest; the order of the trips is kept
+    trips = {"swept_pp": 1.0, "lo_rise": 0.66, "lo_fall": 0.64,
+             "hi_rise": 0.82, "hi_fall": 0.80}
+    steps = {"tattack": 0.3e-6, "droop": 30e3, "tfilter": 1e-6}
+    window = model.window_parameters(trips, steps)
+    assert window["lo_rise"] == pytest.approx(0.66 - 2 * 9e-3, abs=1e-5)
+    assert window["lo_fall"] < window["lo_rise"] < window["hi_fall"] < window["hi_rise"]

@@ -24,6 +24,16 @@ ATTEMPTS = 4
 # XOUT peak-to-peak per mA of drive, a first guess that each run refines
 VPP_PER_MA = 0.6
 
+# AMP_LO's fall at the search's rate, on the detector cells alone; rates in
+# volts peak-to-peak at XOUT per second
+HARMONICS     = 5
+DETECTOR_STEP = 2e-9
+SEARCH_RATE   = 300.0
+LOCATE_RATE   = 3e3
+APPROACH_RATE = 10e3
+HOLD          = 15e-6
+GUARD         = 30e-6
+
 
 class BenchError(Exception):
     pass
@@ -145,12 +155,17 @@ def simulate(text, name, workdir):
     return log
 
 
-def sweep(code, drive_start, drive_stop, env, workdir, vddd):
+def sweep(code, drive_start, drive_stop, env, workdir, vddd, record=None):
+    """Windows of one drive sweep; record, where given, collects the data
+    file and the windows."""
     name = f"code{code:02d}_{drive_start * 1e6:.0f}"
     data = workdir / f"{name}.dat"
     simulate(transient_deck(code, drive_start, drive_stop, data.name, env),
              name, workdir)
-    return windows(data, vddd)
+    rows = windows(data, vddd)
+    if record is not None:
+        record.append((data, rows))
+    return rows
 
 
 def windows(data, vddd):
@@ -197,21 +212,23 @@ def trip(rows, column):
     return measure.rise_level(rows[:, 2], rows[:, column] > 0.5)
 
 
-def steady_state(code, guess_pp, env, workdir, vddd):
+def steady_state(code, guess_pp, env, workdir, vddd, flag=True):
     """Amplitude where the fundamental's negative resistance equals the ESR.
 
     Every window of every attempt at this code is pooled and sorted by
     amplitude, so a crossing that falls between two attempts is still found.
     A crossing whose AMP_LO is undecided gets one more sweep that starts
-    below it.
+    below it, unless flag is False (the amplitude alone is wanted; AMP_LO's
+    state is then None where undecided).
     """
     global VPP_PER_MA
     low, high = 0.8 * guess_pp, 1.3 * guess_pp
     pooled = []
     rises = []
+    sweeps = []
     for _ in range(ATTEMPTS):
         rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
-                     env, workdir, vddd)
+                     env, workdir, vddd, sweeps)
         pooled.append(rows)
         rises.append(trip(rows, 3))
         table = np.concatenate(pooled)
@@ -234,7 +251,7 @@ def steady_state(code, guess_pp, env, workdir, vddd):
         VPP_PER_MA = point[2] / (point[7] * 1e3)
         amp_lo = measure.flag_state(table[:, 2], table[:, 3] > 0.5,
                                     table[:, 8] > 0.5, point[2])
-        if amp_lo is None:
+        if amp_lo is None and flag:
             low, high = 0.8 * point[2], 1.1 * point[2]
             continue
         return {
@@ -247,31 +264,158 @@ def steady_state(code, guess_pp, env, workdir, vddd):
             "drive_uw": float(point[7] ** 2 * ESR / 2 * 1e6),
             "lo_trip": next((r for r in rises if r is not None), None),
             "hi_trip": trip(rows, 4),
+            "sweeps": sweeps,
         }
     raise BenchError(f"code {code}: no steady state with a settled AMP_LO "
                      f"within {ATTEMPTS} drive windows")
 
 
-def lo_trips(state, env, workdir, vddd):
-    """AMP_LO's rise and fall at one code, each None where not seen.
+def lo_rise(state, env, workdir, vddd):
+    """AMP_LO's rise at one code from its own up ramps, with one more ramp
+    from 0.7 of the steady drive where they missed it, or None."""
+    if state["lo_trip"] is not None:
+        return state["lo_trip"]
+    drive = state["drive_a"]
+    return trip(sweep(state["code"], 0.7 * drive, 1.05 * drive, env, workdir,
+                      vddd), 3)
 
-    The rise comes from the code's own up ramps, with one more ramp from 0.7
-    of the steady drive where they missed it. The fall comes from a down ramp
-    from 10 % above the steady drive, by 25 % and then by 45 % when no fall
-    is seen. A fall of 0.2 Vpp in 12 us is about 8 mV/us at the hold
-    capacitor, well inside the detector's 45 mV/us droop.
+
+def xout_shape(state):
+    """Mean and unit shape of XOUT at one code, averaged over the windows of
+    its sweeps at or below its steady amplitude."""
+    means, shapes = [], []
+    for data, rows in state["sweeps"]:
+        wave = measure.read_wrdata(data, ["v(xout)"])
+        for row in rows[rows[:, 2] <= state["xout_pp"]]:
+            start = row[0] - 0.5 * WINDOW_CYCLES / FREQ
+            mean, phasors = measure.harmonics(
+                wave["time"], wave["v(xout)"], FREQ, start,
+                start + WINDOW_CYCLES / FREQ, HARMONICS)
+            means.append(mean)
+            shapes.append(measure.unit_shape(phasors))
+    if not shapes:
+        raise BenchError(f"code {state['code']}: no window at or below its "
+                         f"steady amplitude")
+    return float(np.mean(means)), measure.unit_shape(np.mean(shapes, axis=0))
+
+
+def detector_supplies(title, env):
+    """Deck text of a title, the corner's models and netlist, both supplies
+    and the bias cell, ahead of the detector and comparator cells."""
+    return f"""\
+{title}
+.include {env['header']}
+.include {env['netlist']}
+
+VDDA  vdda 0 {env['vdd']}
+VDDD  vddd 0 {env['vddd']}
+IBIAS vdda ibias 10u
+XBIAS vdda ibias vbn 0 bias
+"""
+
+
+# The detector and comparator cells, wired as in design/nevtal.sp
+DETECTOR_CELLS = """\
+XPK   vdda 0 vbn xout vpk vtl vth pkdet
+XCMP  vdda vddd 0 vbn vpk vtl vth amp_lo amp_hi wincomp
+"""
+
+
+def detector_deck(mean, shape, schedule, data, env):
+    """Deck text of the bias, detector and comparator cells, wired as in
+    design/nevtal.sp, with XOUT driven by a code's own waveform scaled to a
+    peak-to-peak schedule."""
+    points = ", ".join(f"{t:.6e}, {level:.6f}" for t, level in zip(*schedule))
+    terms = "\n".join(
+        f"+ {'(' if k == 1 else '+'} {abs(c):.6e}*cos({k}*2*pi*{FREQ}*time"
+        f" + ({np.angle(c):.6f}))" for k, c in enumerate(shape, start=1))
+    return detector_supplies("calibrated: AMP_LO fall at the search's rate",
+                             env) + DETECTOR_CELLS + f"""\
+CWVB  vbn 0 40f
+CLO   amp_lo 0 15f
+CHI   amp_hi 0 15f
+
+* XOUT as the core drives it, its peak-to-peak following the schedule
+BXOUT xout 0 V = {mean:.6f} + pwl(time, {points}) *
+{terms} )
+
+.control
+set num_threads=1
+save amp_lo
+tran {DETECTOR_STEP} {schedule[0][-1]:.6e} 0 {DETECTOR_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(amp_lo)
+.endc
+.end
+"""
+
+
+def detector_fall(mean, shape, schedule, t_from, name, env, workdir):
+    """XOUT peak-to-peak at AMP_LO's first fall after t_from on the detector
+    cells, or None; raises if AMP_LO is low when the schedule starts to fall."""
+    data = workdir / f"{name}.dat"
+    simulate(detector_deck(mean, shape, schedule, data.name, env), name,
+             workdir)
+    wave = measure.read_wrdata(data, ["v(amp_lo)"])
+    flag = wave["v(amp_lo)"]
+    held = schedule[0][2]
+    if np.interp(held, wave["time"], flag) < 0.5 * env["vddd"]:
+        raise BenchError(f"{name}: AMP_LO low at {schedule[1][2]:.4f} Vpp "
+                         f"before the fall")
+    return measure.level_at_fall(wave["time"], flag, 0.5 * env["vddd"],
+                                 t_from, *schedule)
+
+
+def search_fall(state, env, workdir):
+    """AMP_LO's fall at one code for an envelope falling at the search's
+    rate, and the crest ratio of the code's waveform; the fall is None where
+    not found.
+
+    The search meets the fall at 0.02 to 0.3 mV/us at XOUT, while the core's
+    self-bias and the detector's coupling settle within microseconds, so the
+    core's waveform at each amplitude is its steady one. The detector cells
+    are therefore driven with the code's own waveform alone. Each run holds
+    the steady amplitude until AMP_LO has risen from rest behind the ripple
+    filters (about 8 us). A ramp at 3 mV/us locates the fall, which the
+    detector's lag puts a few per cent low there, and a second ramp crosses
+    the band above it at 0.3 mV/us. A fall within 30 us of the slow ramp's
+    start is not taken, because the detector needs that long to settle onto
+    the slow ramp.
     """
-    code, drive = state["code"], state["drive_a"]
-    rise = state["lo_trip"]
-    if rise is None:
-        rise = trip(sweep(code, 0.7 * drive, 1.05 * drive, env, workdir, vddd), 3)
-    fall = None
+    mean, shape = xout_shape(state)
+    top = state["xout_pp"]
+    start = [0.0, 2e-6, HOLD]
+    rough = None
     for depth in (0.75, 0.55):
-        rows = sweep(code, 1.1 * drive, depth * drive, env, workdir, vddd)
-        fall = measure.fall_level(rows[:, 2], rows[:, 3] > 0.5)
-        if fall is not None:
+        low = depth * top
+        schedule = (np.array(start + [HOLD + (top - low) / LOCATE_RATE]),
+                    np.array([0.0, top, top, low]))
+        rough = detector_fall(mean, shape, schedule, HOLD, "fall_locate", env,
+                              workdir)
+        if rough is not None:
             break
-    return rise, fall
+    if rough is None:
+        return None, measure.crest_ratio(shape)
+
+    band = (1.005, 1.07)
+    for attempt in range(3):
+        upper = min(band[1] * rough, top)
+        lower = band[0] * rough
+        if upper <= lower:
+            break
+        slow = HOLD + (top - upper) / APPROACH_RATE
+        schedule = (np.array(start + [slow, slow + (upper - lower) / SEARCH_RATE]),
+                    np.array([0.0, top, top, upper, lower]))
+        name = f"fall_search{attempt}"
+        early = detector_fall(mean, shape, schedule, HOLD, name, env, workdir)
+        if early is None:
+            band = (band[0] - 0.03, band[0] + 0.01)
+        elif early > upper - GUARD * SEARCH_RATE:
+            band = (band[1] - 0.03, band[1] + 0.05)
+        else:
+            return early, measure.crest_ratio(shape)
+    return None, measure.crest_ratio(shape)
 
 
 def guess(results, code):
@@ -337,20 +481,24 @@ def main():
                 print(f"xout_pp_code_{label} = "
                       f"{results[neighbour]['xout_pp']:.4f}")
 
-        # AMP_LO's trips at the frozen code itself, and the margin of the
-        # frozen amplitude above the fall
-        rise, fall = lo_trips(frozen, env, workdir, vddd)
+        # AMP_LO's rise on the frozen code's own up ramps
+        rise = lo_rise(frozen, env, workdir, vddd)
         if rise is None:
             print("calibrated: AMP_LO rise not seen from 0.7 of the steady "
                   "drive", file=sys.stderr)
         else:
             print(f"amp_lo_rise_pp = {rise:.4f}")
+
+        # The fall that the search meets, and the frozen amplitude's margin
+        # above it
+        fall, crest = search_fall(frozen, env, workdir)
+        print(f"xout_crest_ratio = {crest:.4f}")
         if fall is None:
-            print("calibrated: AMP_LO fall not seen down to 0.55 of the steady "
-                  "drive", file=sys.stderr)
+            print("calibrated: AMP_LO fall at the search's rate not found",
+                  file=sys.stderr)
         else:
-            print(f"amp_lo_fall_pp = {fall:.4f}")
-            print(f"amp_lo_margin_pct = "
+            print(f"amp_lo_fall_search_pp = {fall:.4f}")
+            print(f"amp_lo_margin_search_pct = "
                   f"{100 * (frozen['xout_pp'] / fall - 1):.2f}")
 
     found = [s["hi_trip"] for s in results.values() if s["hi_trip"] is not None]

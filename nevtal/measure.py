@@ -132,9 +132,10 @@ def read_wrdata(path, names):
 # Amplitude and phase
 # ------------------------------------------------------------------------------
 
-def fundamental(t, x, freq, t_start, t_stop):
-    """Phasor of x at freq (peak amplitude, phase of cos) over the largest
-    whole number of periods from t_start."""
+def _whole_periods(t, x, freq, t_start, t_stop):
+    """Checked series and frequency, and the span of the largest whole number
+    of periods from t_start inside the window: t, x, freq, start, end and the
+    number of periods."""
     t, x = _series(t, x)
     freq = _positive(freq, "freq")
     t_start, t_stop = _window(t, t_start, t_stop)
@@ -143,7 +144,13 @@ def fundamental(t, x, freq, t_start, t_stop):
     if cycles < 1:
         raise ValueError(f"window of {t_stop - t_start:.4g} s is shorter than "
                          f"one period ({period:.4g} s)")
-    t_end = t_start + cycles * period
+    return t, x, freq, t_start, t_start + cycles * period, cycles
+
+
+def fundamental(t, x, freq, t_start, t_stop):
+    """Phasor of x at freq (peak amplitude, phase of cos) over the largest
+    whole number of periods from t_start."""
+    t, x, freq, t_start, t_end, cycles = _whole_periods(t, x, freq, t_start, t_stop)
 
     # Fine uniform grid: at least 256 points a period and 4 per sample
     inside = np.count_nonzero((t >= t_start) & (t <= t_end))
@@ -154,6 +161,63 @@ def fundamental(t, x, freq, t_start, t_stop):
     step = grid[1] - grid[0]
     integral = step * (product.sum() - 0.5 * (product[0] + product[-1]))
     return complex(2.0 * integral / (t_end - t_start))
+
+
+def harmonics(t, x, freq, t_start, t_stop, count):
+    """Mean and phasors of harmonics 1 to count (peak amplitude, phase of cos)
+    over the largest whole number of fundamental periods from t_start."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ValueError(f"harmonic count must be a positive integer, got {count!r}")
+    t, x, freq, t_start, t_end, cycles = _whole_periods(t, x, freq, t_start, t_stop)
+
+    # Uniform grid, 64 points a period of the highest harmonic
+    points = max(64 * count * cycles, 256 * cycles) + 1
+    grid = np.linspace(t_start, t_end, points)
+    values = np.interp(grid, t, x)
+    weights = np.full(points, 1.0)
+    weights[0] = weights[-1] = 0.5
+    weights /= weights.sum()
+    mean = float(np.sum(weights * values))
+    phasors = np.array([
+        2.0 * np.sum(weights * values * np.exp(-2j * np.pi * k * freq * grid))
+        for k in range(1, count + 1)])
+    return mean, phasors
+
+
+def _harmonic_phasors(phasors):
+    if phasors is None:
+        raise ValueError("harmonic phasors are missing")
+    phasors = np.asarray(phasors, dtype=complex)
+    if phasors.ndim != 1 or phasors.size == 0:
+        raise ValueError("harmonic phasors must be a non-empty one-dimensional array")
+    if not np.all(np.isfinite(phasors)):
+        raise ValueError("NaN or inf in the harmonic phasors")
+    if phasors[0] == 0:
+        raise ValueError("the fundamental phasor is zero")
+    return phasors
+
+
+def _one_period(phasors, points=4096):
+    phase = np.linspace(0.0, 2 * np.pi, points, endpoint=False)
+    orders = np.arange(1, phasors.size + 1)
+    return (phasors[None, :] * np.exp(1j * np.outer(phase, orders))).real.sum(axis=1)
+
+
+def unit_shape(phasors):
+    """Harmonic phasors turned so that the fundamental has phase zero and
+    scaled so that one period spans exactly 1 peak-to-peak."""
+    phasors = _harmonic_phasors(phasors)
+    orders = np.arange(1, phasors.size + 1)
+    turned = phasors * np.exp(-1j * orders * np.angle(phasors[0]))
+    wave = _one_period(turned)
+    return turned / (wave.max() - wave.min())
+
+
+def crest_ratio(phasors):
+    """Positive crest above the mean over half the peak-to-peak, for the
+    waveform that harmonic phasors describe (1 for a sine)."""
+    wave = _one_period(_harmonic_phasors(phasors))
+    return float(2 * wave.max() / (wave.max() - wave.min()))
 
 
 def peak_to_peak(t, x, t_start, t_stop):
@@ -338,6 +402,30 @@ def fall_level(amplitude, flag):
         return None
     k = falls[0]
     return float(0.5 * (amplitude[k] + amplitude[k + 1]))
+
+
+def level_at_fall(t, flag, threshold, t_from, times, levels):
+    """Level of a piecewise-linear schedule (times, levels) at the flag's
+    first fall through threshold after t_from, or None when the flag does
+    not fall there."""
+    t, flag = _series(t, flag, "flag")
+    threshold = float(threshold)
+    t_from = float(t_from)
+    if not (math.isfinite(threshold) and math.isfinite(t_from)):
+        raise ValueError("threshold and start time must be finite")
+    times, levels = _series(times, levels, "schedule")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("schedule: times are not strictly increasing")
+    if t_from < times[0] or t_from > times[-1] or t_from > t[-1]:
+        raise ValueError(f"start time {t_from} lies outside the schedule or the data")
+    try:
+        edges = crossings(t, flag, threshold, rising=False)
+    except ValueError:
+        return None
+    edges = edges[edges > t_from]
+    if edges.size == 0 or edges[0] > times[-1]:
+        return None
+    return float(np.interp(edges[0], times, levels))
 
 
 def flag_state(amplitude, flag, keep, level):

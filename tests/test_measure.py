@@ -133,6 +133,53 @@ def test_fundamental_garbled(t, x, start, stop):
         measure.fundamental(t, x, F0, start, stop)
 
 
+def test_harmonics_known_mix():
+    t = jittered_time(1.2e-6, 0.4e-9)
+    x = (0.45 + 0.3 * np.cos(2 * np.pi * F0 * t + 0.7)
+         + 0.03 * np.cos(2 * np.pi * 2 * F0 * t - 1.1)
+         + 0.01 * np.cos(2 * np.pi * 3 * F0 * t + 2.0))
+    mean, phasors = measure.harmonics(t, x, F0, 0.113e-6, 1.05e-6, 3)
+    assert mean == pytest.approx(0.45, abs=1e-3)
+    assert np.abs(phasors) == pytest.approx([0.3, 0.03, 0.01], rel=0.01, abs=2e-4)
+    assert np.angle(phasors) == pytest.approx([0.7, -1.1, 2.0], abs=0.02)
+
+
+def test_harmonics_garbled():
+    t = np.linspace(0, 1e-6, 5001)
+    x = np.cos(2 * np.pi * F0 * t)
+    for count in (0, 2.5, None, True):
+        with pytest.raises(ValueError):
+            measure.harmonics(t, x, F0, 0, 1e-6, count)
+    with pytest.raises(ValueError, match="shorter than one period"):
+        measure.harmonics(t, x, F0, 0.5e-6, 0.5e-6 + 0.9 / F0, 3)
+    with pytest.raises(ValueError):
+        measure.harmonics(t, np.r_[x[:-1], np.nan], F0, 0, 1e-6, 3)
+
+
+def test_unit_shape_and_crest():
+    # A sine of 0.3 V peak spans 0.6 Vpp, so its unit shape is 0.5 peak
+    shape = measure.unit_shape([0.3 * np.exp(1.2j)])
+    assert shape[0] == pytest.approx(0.5 + 0j, abs=1e-9)
+    assert measure.crest_ratio(shape) == pytest.approx(1.0, abs=1e-6)
+
+    # cos + b cos 2: crest 1 + b above the mean, trough -1 + b, 2 Vpp
+    for b in (0.1, -0.1):
+        phasors = np.array([1.0, b]) * np.exp(1j * np.array([0.4, 0.8]))
+        assert measure.crest_ratio(phasors) == pytest.approx(1 + b, abs=1e-6)
+        shape = measure.unit_shape(phasors)
+        assert np.angle(shape[0]) == pytest.approx(0.0, abs=1e-9)
+        assert abs(shape[0]) == pytest.approx(0.5, rel=1e-6)
+        assert shape[1] == pytest.approx(0.5 * b + 0j, abs=1e-9)
+
+
+def test_unit_shape_garbled():
+    for phasors in (None, [], [0.0, 0.1], [np.nan], [[1.0, 0.1]]):
+        with pytest.raises(ValueError):
+            measure.unit_shape(phasors)
+        with pytest.raises(ValueError):
+            measure.crest_ratio(phasors)
+
+
 def test_peak_to_peak_window():
     t = jittered_time(1e-6, 0.5e-9)
     x = 1.65 + 0.3 * np.sin(2 * np.pi * F0 * t)
@@ -302,6 +349,51 @@ def test_fall_level_on_down_ramp():
         measure.fall_level(down[:-1], flag)
     with pytest.raises(ValueError):
         measure.fall_level(down, flag.astype(int))
+
+
+SCHEDULE_TIMES = np.array([0.0, 10e-6, 20e-6])
+SCHEDULE_LEVELS = np.array([0.70, 0.66, 0.60])
+
+
+def stepped_flag(edges):
+    """A 1.2 V flag that starts high and toggles at each edge time."""
+    t = np.linspace(0, 20e-6, 2001)
+    toggles = np.searchsorted(np.sort(edges), t, side="right")
+    return t, np.where(toggles % 2 == 0, 1.2, 0.0)
+
+
+def test_level_at_fall_on_schedule():
+    t, flag = stepped_flag([15.005e-6])
+    level = measure.level_at_fall(t, flag, 0.6, 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS)
+    assert level == pytest.approx(0.63, abs=1e-4)
+
+
+def test_level_at_fall_takes_first_after_start():
+    # A fall before the start is left out, and so is a later chatter fall
+    t, flag = stepped_flag([3.005e-6, 5.005e-6, 16.005e-6, 17.005e-6, 18.005e-6])
+    level = measure.level_at_fall(t, flag, 0.6, 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS)
+    assert level == pytest.approx(0.624, abs=1e-4)
+
+
+def test_level_at_fall_none():
+    t, flag = stepped_flag([])
+    assert measure.level_at_fall(t, flag, 0.6, 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS) is None
+    t, flag = stepped_flag([2.005e-6])
+    assert measure.level_at_fall(t, flag, 0.6, 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS) is None
+
+
+def test_level_at_fall_garbled():
+    t, flag = stepped_flag([15.005e-6])
+    with pytest.raises(ValueError):
+        measure.level_at_fall(t, flag[:-1], 0.6, 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS)
+    with pytest.raises(ValueError):
+        measure.level_at_fall(t, flag, 0.6, 10e-6, SCHEDULE_TIMES[::-1], SCHEDULE_LEVELS)
+    with pytest.raises(ValueError):
+        measure.level_at_fall(t, flag, 0.6, 30e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS)
+    with pytest.raises(ValueError):
+        measure.level_at_fall(t, flag, float("nan"), 10e-6, SCHEDULE_TIMES, SCHEDULE_LEVELS)
+    with pytest.raises(ValueError):
+        measure.level_at_fall(t, flag, 0.6, 10e-6, None, SCHEDULE_LEVELS)
 
 
 @pytest.mark.parametrize("level, expected", [(0.45, False), (0.52, False),

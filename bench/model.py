@@ -48,8 +48,9 @@ TRIP_LOW = 0.5
 TRIP_HIGH = 1.0
 TRIP_LEAD = 5e-6
 TRIP_CYCLES = 10
-TRIP_BELOW = 0.12
-TRIP_ABOVE = 0.01
+TRIP_BELOW = 0.095
+TRIP_ABOVE = 0.02
+TRIP_WIDEN = 0.05
 TRIP_JUMP = 5e-6
 SURVEY_RATE = 20e3   # V/s
 SLOW_RATE = 3e3      # V/s
@@ -62,8 +63,16 @@ STEP_EDGE = 20e-9
 
 # Power-up run. The code's 1 us lag only smooths the steps: the core's bias
 # settles in 7 to 11 us (startup bench), far inside the envelope's 0.5 ms.
+# The run ends once VALID and AMP_LO have been high for SETTLE_TAUS of the
+# crystal's own time constant 2 L1 / ESR (1.6 ms at 50 ohm): on runs held
+# for five, the steady amplitude at 1.5 ms lay within 0.13 % of that at
+# 2.7 ms at every corner (doc/cpu_time.rst).
+# ngspice lowers trtol to 1 while XSPICE devices are present, which holds
+# the steps near 2 ns; with it back at 7 (set xtrtol=7) the run took 0.8 of
+# the time at 2 ns but moved the peak drive by up to 3 %, so the default
+# stays.
 POWERUP_STEP = 2e-9
-SETTLE_TAUS = 5
+SETTLE_TAUS = 3
 BIAS_TAU = 1e-6
 AVERAGE_TAU = 2e-6
 
@@ -336,15 +345,8 @@ def model_steady(model, load, code, esr):
 
 def trip_deck(vmid, points, data, env):
     envelope = " ".join(f"{time:.6e} {pp:.5f}" for time, pp in points)
-    return f"""\
-model: AMP_LO and AMP_HI on a ramped XOUT envelope
-.include {env['header']}
-.include {env['netlist']}
-
-VDDA  vdda 0 {env['vdd']}
-VDDD  vddd 0 {env['vddd']}
-IBIAS vdda ibias 10u
-XBIAS vdda ibias vbn 0 bias
+    return calibrated.detector_supplies(
+        "model: AMP_LO and AMP_HI on a ramped XOUT envelope", env) + f"""\
 
 * Norton drive of XOUT: 10 kohm parallel to the pin's 15.5 pF
 .param zmag = {{1/sqrt(1e-8 + ({OMEGA})**2 * 15.5e-12**2)}}
@@ -354,81 +356,114 @@ RX   xdc xout 10k
 CX   xout 0 15.5p
 BX   0 xout I = v(env) / (2*zmag) * sin({OMEGA}*time)
 
-XPK  vdda 0 vbn xout vpk vtl vth pkdet
-XCMP vdda vddd 0 vbn vpk vtl vth amp_lo amp_hi wincomp
-CLO  amp_lo 0 5f
+{calibrated.DETECTOR_CELLS}CLO  amp_lo 0 5f
 CHI  amp_hi 0 5f
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save xout vpk amp_lo amp_hi
+save xout vpk vtl vth amp_lo amp_hi
 tran 2n {points[-1][0]:.6e} 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(xout) v(vpk) v(amp_lo) v(amp_hi)
+wrdata {data} v(xout) v(vpk) v(vtl) v(vth) v(amp_lo) v(amp_hi)
 .endc
 .end
 """
 
 
 def trip_windows(points, name, vmid, env, workdir):
-    """XOUT peak-to-peak and both flags, a row each window of ten cycles."""
+    """XOUT peak-to-peak, both flags and the hold node's mean less each
+    threshold, a row each window of ten cycles."""
     data = workdir / f"{name}.dat"
     simulate(trip_deck(vmid, points, data.name, env), name, workdir)
-    wave = measure.read_wrdata(data, ["v(xout)", "v(amp_lo)", "v(amp_hi)"])
+    wave = measure.read_wrdata(data, ["v(xout)", "v(vpk)", "v(vtl)", "v(vth)",
+                                      "v(amp_lo)", "v(amp_hi)"])
     t = wave["time"]
     width = TRIP_CYCLES / FREQ
     high = 0.5 * env["vddd"]
     rows = []
     for start in np.arange(points[1][0], t[-1] - width, width):
         middle = start + 0.5 * width
+        inside = (t >= start) & (t <= start + width)
         rows.append((middle,
                      measure.peak_to_peak(t, wave["v(xout)"], start, start + width),
                      np.interp(middle, t, wave["v(amp_lo)"]) > high,
-                     np.interp(middle, t, wave["v(amp_hi)"]) > high))
-    return (np.array([r[0] for r in rows]), np.array([r[1] for r in rows]),
-            {"lo": np.array([r[2] for r in rows], dtype=bool),
-             "hi": np.array([r[3] for r in rows], dtype=bool)})
+                     np.interp(middle, t, wave["v(amp_hi)"]) > high,
+                     float(np.mean(wave["v(vpk)"][inside] - wave["v(vtl)"][inside])),
+                     float(np.mean(wave["v(vpk)"][inside] - wave["v(vth)"][inside]))))
+    rows = np.array(rows)
+    return (rows[:, 0], rows[:, 1],
+            {"lo": rows[:, 2] > 0.5, "hi": rows[:, 3] > 0.5},
+            {"lo": rows[:, 4], "hi": rows[:, 5]})
+
+
+def threshold_level(pp, difference):
+    """XOUT peak-to-peak where the hold node's mean first rises through a
+    threshold on an up ramp, interpolated between windows, or None."""
+    above = difference >= 0
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        return None
+    k = rises[0]
+    share = -difference[k] / (difference[k + 1] - difference[k])
+    return float(pp[k] + share * (pp[k + 1] - pp[k]))
 
 
 def trip_fit(vmid, env, workdir):
     """Trips at XOUT on a slow envelope.
 
-    A quick rising survey finds each rise, late by the comparator's delay
-    (about 2 us, 40 mV at 20 mV/us). Each comparator then gets a slow
-    triangle from 12 % below its survey rise to 1 % above it and back, which
-    spans its rise and its fall.
+    A quick rising survey finds where the hold node's mean meets each
+    threshold. The comparators' flags come late there by their input filter
+    and delay (4 to 5 us, about 0.1 Vpp at 20 mV/us), while the hold node
+    lags the envelope only by its attack, which puts that level 3 to 4 %
+    above the static rise. Each comparator then gets a slow triangle from
+    TRIP_BELOW below that level to TRIP_ABOVE above it and back, which spans
+    its rise and its fall at 3 mV/us; where the fall lies lower, the
+    triangle is run again TRIP_WIDEN deeper.
     """
     survey = [(0.0, TRIP_LOW), (TRIP_LEAD, TRIP_LOW),
               (TRIP_LEAD + (TRIP_HIGH - TRIP_LOW) / SURVEY_RATE, TRIP_HIGH)]
-    _, pp, flags = trip_windows(survey, "trips_survey", vmid, env, workdir)
+    _, pp, _, difference = trip_windows(survey, "trips_survey", vmid, env, workdir)
     trips = {"swept_pp": float(pp.max())}
-    points = [(0.0, None), (TRIP_LEAD, None)]
-    segments = []
+    levels = {}
     for name in ("lo", "hi"):
-        rise = measure.rise_level(pp, flags[name])
         trips[f"{name}_rise"] = trips[f"{name}_fall"] = None
-        if rise is None:
-            continue
-        low, high = (1 - TRIP_BELOW) * rise, (1 + TRIP_ABOVE) * rise
-        ramp = (high - low) / SLOW_RATE
-        if points[0][1] is None:
-            points = [(0.0, low), (TRIP_LEAD, low)]
-        else:
-            points.append((points[-1][0] + TRIP_JUMP, low))
-        top = points[-1][0] + ramp
-        points += [(top, high), (top + ramp, low)]
-        segments.append((name, points[-3][0], top, top + ramp))
-    if not segments:
-        return trips
-
-    middle, pp, flags = trip_windows(points, "trips_slow", vmid, env, workdir)
-    for name, start, top, stop in segments:
-        up = (middle > start) & (middle < top)
-        down = (middle > top) & (middle < stop)
-        trips[f"{name}_rise"] = measure.rise_level(pp[up], flags[name][up])
-        trips[f"{name}_fall"] = measure.fall_level(pp[down], flags[name][down])
+        levels[name] = threshold_level(pp, difference[name])
+        if levels[name] is not None:
+            print(f"amp_{name}_threshold_pp = {levels[name]:.4f}")
+    below = {name: TRIP_BELOW for name in levels}
+    for attempt in range(2):
+        points, segments = [], []
+        for name, level in levels.items():
+            if level is None or trips[f"{name}_fall"] is not None:
+                continue
+            low, high = (1 - below[name]) * level, (1 + TRIP_ABOVE) * level
+            ramp = (high - low) / SLOW_RATE
+            if not points:
+                points = [(0.0, low), (TRIP_LEAD, low)]
+            else:
+                points.append((points[-1][0] + TRIP_JUMP, low))
+            top = points[-1][0] + ramp
+            points += [(top, high), (top + ramp, low)]
+            segments.append((name, points[-3][0], top, top + ramp))
+        if not segments:
+            break
+        middle, pp, flags, _ = trip_windows(points, f"trips_slow{attempt}", vmid,
+                                            env, workdir)
+        for name, start, top, stop in segments:
+            up = (middle > start) & (middle < top)
+            down = (middle > top) & (middle < stop)
+            trips[f"{name}_rise"] = measure.rise_level(pp[up], flags[name][up])
+            trips[f"{name}_fall"] = measure.fall_level(pp[down], flags[name][down])
+            below[name] += TRIP_WIDEN
+    # A flag that never rose is out of the model's reach, as on the
+    # transistors; one that rose but never fell leaves no hysteresis to model.
+    for name, level in levels.items():
+        if trips[f"{name}_rise"] is not None and trips[f"{name}_fall"] is None:
+            raise BenchError(f"AMP_{name.upper()} rose at "
+                             f"{trips[f'{name}_rise']:.4f} Vpp but did not fall "
+                             f"down to {(1 - below[name]) * level:.4f} Vpp")
     return trips
 
 
@@ -800,8 +835,12 @@ def main():
     # A transistor run of its own at the frozen code, the calibrated bench's
     # method; the fit sweeps are never reused for it, and only set the first
     # drive guess (XOUT per mA of drive at the middle fit code's crossing).
+    # Without VALID there is no frozen code, so amplitude_error_pct is not
+    # printed and the agreement row fails for want of its figure.
     if frozen is None:
-        raise BenchError("no frozen code to compare with the transistors")
+        print("amplitude_error_pct: not measured, VALID never rose, so there "
+              "is no frozen code to run on the transistors")
+        return 0
     middle = sweeps[FIT_CODES[1]]
     calibrated.VPP_PER_MA = float(2 * abs(middle["swing"][-1]) / (middle["drive"][-1] * 1e3))
     final = int(code[-1])
@@ -811,7 +850,8 @@ def main():
     # Both amplitudes are twice XOUT's fundamental: the transistors' XOUT
     # clips near VSS, so its peak-to-peak runs about 5 % above that, and the
     # model's probe takes the rms of a near sine.
-    run = calibrated.steady_state(final, max(steady, 0.3), env, workdir, vddd)
+    run = calibrated.steady_state(final, max(steady, 0.3), env, workdir, vddd,
+                                  flag=False)
     transistor = run["xout_fundamental_pp"]
     print(f"transistor_xout_pp = {run['xout_pp']:.4f}")
     print(f"transistor_fundamental_pp = {transistor:.4f}")

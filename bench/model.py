@@ -398,16 +398,22 @@ def trip_windows(points, name, vmid, env, workdir):
             {"lo": rows[:, 4], "hi": rows[:, 5]})
 
 
-def threshold_level(pp, difference):
-    """XOUT peak-to-peak where the hold node's mean first rises through a
-    threshold on an up ramp, interpolated between windows, or None."""
+def threshold_time(middle, difference):
+    """Time at which the hold node's mean first rises through a threshold on
+    an up ramp, interpolated between windows, or None."""
     above = difference >= 0
     rises = np.nonzero(~above[:-1] & above[1:])[0]
     if rises.size == 0:
         return None
     k = rises[0]
     share = -difference[k] / (difference[k + 1] - difference[k])
-    return float(pp[k] + share * (pp[k + 1] - pp[k]))
+    return float(middle[k] + share * (middle[k + 1] - middle[k]))
+
+
+def envelope_at(points, t):
+    """The drive's envelope (the unloaded source's peak-to-peak) at time t."""
+    times, levels = zip(*points)
+    return float(np.interp(t, times, levels))
 
 
 def trip_fit(vmid, env, workdir):
@@ -416,29 +422,35 @@ def trip_fit(vmid, env, workdir):
     A quick rising survey finds where the hold node's mean meets each
     threshold. The comparators' flags come late there by their input filter
     and delay (4 to 5 us, about 0.1 Vpp at 20 mV/us), while the hold node
-    lags the envelope only by its attack, which puts that level 3 to 4 %
-    above the static rise. Each comparator then gets a slow triangle from
-    TRIP_BELOW below that level to TRIP_ABOVE above it and back, which spans
-    its rise and its fall at 3 mV/us; where the fall lies lower, the
-    triangle is run again TRIP_WIDEN deeper.
+    lags the envelope only by its attack. Each comparator then gets a slow
+    triangle in the drive's envelope from TRIP_BELOW below that level to
+    TRIP_ABOVE above it and back, which spans its rise and its fall at
+    3 mV/us. The envelope is the unloaded source's, 2 to 3 % above XOUT's
+    own peak-to-peak, so the triangle is placed in its terms and the trips
+    are read from XOUT. Where a rise or a fall is missed, that triangle is
+    run again TRIP_WIDEN wider on that side.
     """
     survey = [(0.0, TRIP_LOW), (TRIP_LEAD, TRIP_LOW),
               (TRIP_LEAD + (TRIP_HIGH - TRIP_LOW) / SURVEY_RATE, TRIP_HIGH)]
-    _, pp, _, difference = trip_windows(survey, "trips_survey", vmid, env, workdir)
+    middle, pp, _, difference = trip_windows(survey, "trips_survey", vmid, env,
+                                             workdir)
     trips = {"swept_pp": float(pp.max())}
     levels = {}
     for name in ("lo", "hi"):
         trips[f"{name}_rise"] = trips[f"{name}_fall"] = None
-        levels[name] = threshold_level(pp, difference[name])
-        if levels[name] is not None:
-            print(f"amp_{name}_threshold_pp = {levels[name]:.4f}")
+        t = threshold_time(middle, difference[name])
+        levels[name] = None if t is None else envelope_at(survey, t)
+        if t is not None:
+            print(f"amp_{name}_threshold_pp = {np.interp(t, middle, pp):.4f}")
     below = {name: TRIP_BELOW for name in levels}
+    above = {name: TRIP_ABOVE for name in levels}
     for attempt in range(2):
         points, segments = [], []
         for name, level in levels.items():
-            if level is None or trips[f"{name}_fall"] is not None:
+            if level is None or None not in (trips[f"{name}_rise"],
+                                             trips[f"{name}_fall"]):
                 continue
-            low, high = (1 - below[name]) * level, (1 + TRIP_ABOVE) * level
+            low, high = (1 - below[name]) * level, (1 + above[name]) * level
             ramp = (high - low) / SLOW_RATE
             if not points:
                 points = [(0.0, low), (TRIP_LEAD, low)]
@@ -456,14 +468,20 @@ def trip_fit(vmid, env, workdir):
             down = (middle > top) & (middle < stop)
             trips[f"{name}_rise"] = measure.rise_level(pp[up], flags[name][up])
             trips[f"{name}_fall"] = measure.fall_level(pp[down], flags[name][down])
-            below[name] += TRIP_WIDEN
-    # A flag that never rose is out of the model's reach, as on the
-    # transistors; one that rose but never fell leaves no hysteresis to model.
+            if trips[f"{name}_rise"] is None:
+                above[name] += TRIP_WIDEN
+            if trips[f"{name}_fall"] is None:
+                below[name] += TRIP_WIDEN
+    # A flag whose threshold the hold node never met is out of the model's
+    # reach, as on the transistors; one whose rise or fall the triangles
+    # missed leaves nothing to model.
     for name, level in levels.items():
-        if trips[f"{name}_rise"] is not None and trips[f"{name}_fall"] is None:
-            raise BenchError(f"AMP_{name.upper()} rose at "
-                             f"{trips[f'{name}_rise']:.4f} Vpp but did not fall "
-                             f"down to {(1 - below[name]) * level:.4f} Vpp")
+        if level is not None and None in (trips[f"{name}_rise"],
+                                          trips[f"{name}_fall"]):
+            raise BenchError(f"AMP_{name.upper()}: the hold node met its "
+                             f"threshold, but the flag's rise or fall was not "
+                             f"seen between {(1 - below[name]) * level:.4f} and "
+                             f"{(1 + above[name]) * level:.4f} Vpp of drive")
     return trips
 
 

@@ -236,3 +236,142 @@ SIGNOFF PASS. A third, on the last sources with the machine to itself, took
 41.7 minutes of wall time and 226 minutes of user CPU time (spec check
 1642 s, planted faults 797 s), with the same figures and verdicts.
 
+The model bench was rebuilt with the fit at codes 4, 16 and 31 (datasheet,
+section 9). Its stages, from the times of the files in the run folders of
+one CI run, are given in the table below (STAGE_TABLE_RUN).
+
+STAGE_TABLE
+
+Power-up step
+-------------
+
+ngspice lowers its truncation-error tolerance trtol from 7 to 1 whenever
+XSPICE 'A' devices are in the circuit (it prints "Override trtol to 7 for
+xspice 'A' devices" once ``set xtrtol=7`` is given). The power-up deck has
+such devices, the bridges and d_cosim, so its steps are held near 2 ns by
+the truncation error, not by the logic's events: over the first 1.5 ms at
+tt with the step limit at 10 ns, the deck took 706,072 accepted points
+with them, and 743,839 with a single adc_bridge on RST_N and nothing else
+of the logic, against 278,089 with none (the code pins then driven by
+sources at code 31). An earlier reading of the same first 1.5 ms, which
+put the saving at nothing, had blamed the clock's edges; with the clock
+held still the deck still took 617,288 points.
+
+The power-up run of each corner was taken from one model bench run at
+four corners (``signoff sim signoff/nevtal.toml model --corner
+tt,ss_hot,ss_cold,ff_cold -j 4``, build/work/model/m2) and run again by
+hand with ``set xtrtol=7`` at step limits of 2, 3 and 4 ns, twelve runs
+alongside four of the unchanged deck, on 8 cores with up to twelve runs at
+once. ngspice's own analysis time and the figures of each run are given
+below, the unchanged deck (trtol 1, 2 ns) first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 12 12 14 20
+
+   * - Corner
+     - Run
+     - Time (s)
+     - frozen_ms
+     - XOUT (Vpp)
+     - Peak drive (uW)
+     - Start peak (uW)
+   * - tt
+     - trtol 1, 2 ns
+     - 216
+     - 7.269
+     - 0.6905
+     - 42.27
+     - 16.99
+   * - tt
+     - trtol 7, 2 / 3 / 4 ns
+     - 184 / 117 / 98
+     - 7.265 / 7.309 / 7.365
+     - 0.6904 / 0.6912 / 0.6908
+     - 41.72 / 40.63 / 39.94
+     - 16.60 / 16.98 / 17.39
+   * - ss_hot
+     - trtol 1, 2 ns
+     - 234
+     - 7.616
+     - 0.6163
+     - 39.33
+     - 20.60
+   * - ss_hot
+     - trtol 7, 2 / 3 / 4 ns
+     - 184 / 151 / 118
+     - 7.618 / 7.672 / 7.736
+     - 0.6162 / 0.6163 / 0.6162
+     - 38.70 / 37.64 / 36.84
+     - 20.36 / 20.76 / 21.25
+   * - ss_cold
+     - trtol 1, 2 ns
+     - 211
+     - 6.189
+     - 0.6059
+     - 42.73
+     - 14.81
+   * - ss_cold
+     - trtol 7, 2 / 3 / 4 ns
+     - 169 / 117 / 93
+     - 6.177 / 6.267 / 6.312
+     - 0.6061 / 0.6082 / 0.6080
+     - 41.47 / 40.57 / 39.67
+     - 14.51 / 14.65 / 15.08
+   * - ff_cold
+     - trtol 1, 2 ns
+     - 212
+     - 5.684
+     - 0.7127
+     - 42.27
+     - 13.38
+   * - ff_cold
+     - trtol 7, 2 / 3 / 4 ns
+     - 164 / 129 / 100
+     - 5.679 / 5.737 / 5.780
+     - 0.7129 / 0.7141 / 0.7131
+     - 42.09 / 41.14 / 39.93
+     - 13.34 / 13.39 / 13.78
+
+Every run froze the same code as the unchanged deck and ran each trial
+to the same end, early or full; the trials that ended early did so within
+9 % of the same cycle. The steady amplitude stayed within 0.4 %, but the
+peak drive fell by 0.4 to 3.0 % at 2 ns, 2.7 to 5.1 % at 3 ns and 5.5 to
+7.2 % at 4 ns, and frozen_ms rose by up to 1.3 % at 3 ns. The peak drive
+is the largest value of the motional current's mean square through two
+1 us poles, a product at 50 MHz whose average depends on how the steps
+fall on it. No candidate kept every figure within 1 % of the 2 ns run, so
+the power-up keeps ngspice's default tolerance and 2 ns.
+
+Hold after VALID
+----------------
+
+The run ends once VALID and AMP_LO have both been high for a hold time.
+From the same four runs, held for five of the crystal's time constants
+2 L1 / ESR (2.7 ms), the steady amplitude (the mean over the last 50 us)
+was read as it stood at shorter holds:
+
+=========== ========= ========= ========= =========
+Hold        tt        ss_hot    ss_cold   ff_cold
+=========== ========= ========= ========= =========
+0.5 ms      +0.01 %   +0.05 %   -1.44 %   -0.52 %
+1.0 ms      0.00 %    +0.01 %   -0.54 %   -0.10 %
+1.5 ms      0.00 %    0.00 %    -0.13 %   -0.02 %
+2.0 ms      0.00 %    0.00 %    -0.05 %   0.00 %
+=========== ========= ========= ========= =========
+
+The hold cannot change frozen_ms, the code, the trials or the drive peaks,
+which all come before it: once AMP_LO has been seen high after the freeze
+the check period is over, and the next watchdog period (8,000 cycles)
+lies beyond any of these holds. The hold is now three time constants
+(1.6 ms), which saves 1.1 ms of each 8.5 to 10.3 ms run.
+
+The trip fit's slow triangles now start from where the hold node's mean
+meets each threshold on the survey, instead of from the survey's flags,
+which the ripple filters made late by about 0.1 Vpp. Steps of at most 4 ns
+on its deck saved nothing (ngspice's truncation error already held them
+near 1.5 ns: 101,810 points against 99,718 at 2 ns). The agreement's
+transistor run now takes one sweep where it found the crossing, without a
+second one for AMP_LO's state, which the comparison does not use.
+
+MODEL_CPU_SUMMARY

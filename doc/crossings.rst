@@ -24,13 +24,13 @@ ff_wcs_cold  ff    3.63 V 1.32 V -40 C wcs
 1. Results
 ----------
 
-The table below gives the figures of the run of ``make crossings`` made after
-the buffer's reference filter and the detector's 1.5 pF coupling were in
-place. Every row of the sign-off configuration was met at every crossing.
-An earlier run missed amp_lo_hysteresis at ff_wcs_cold (-8.2 %), because the
-bench read a chatter pulse as the falling trip. The bench was mended
-(note detector-slow-ramp in doc/notes) and the detector rerun at all four
-crossings.
+The table below gives the figures of the run of ``make crossings JOBS=4``
+made after the comparators' ripple filters, hysteresis steering and keeper
+were in place and the detector bench crossed each threshold at 0.3 mV/us.
+Every row of the sign-off configuration was met at every crossing, the edge
+rows included. Before the filters AMP_LO gave 4 edges at three crossings and
+8 at ff_wcs_cold where 2 are expected (doc/notes/detector-slow-ramp.md). The
+ss_cold column is the sign-off corner of the same name, run again here.
 
 .. list-table::
    :header-rows: 1
@@ -54,54 +54,78 @@ crossings.
      - 0.986 LSB
      - 0.977 LSB
      - >= 0.5 LSB
-   * - Frozen code
-     - 11
-     - 13
-     - 11
+   * - Frozen code (calibrated bench)
      - 12
-     -
+     - 14
+     - 12
+     - 15
+     - 
    * - XOUT amplitude, frozen code
-     - 0.663 Vpp
-     - 0.668 Vpp
-     - 0.708 Vpp
-     - 0.705 Vpp
+     - 0.733 Vpp
+     - 0.688 Vpp
+     - 0.747 Vpp
+     - 0.789 Vpp
      - 0.5 to 0.9 Vpp
+   * - AMP_LO fall that the search meets
+     - 0.564 Vpp
+     - 0.618 Vpp
+     - 0.621 Vpp
+     - 0.662 Vpp
+     - 
+   * - Frozen amplitude above that fall
+     - 29.9 %
+     - 11.3 %
+     - 20.3 %
+     - 19.2 %
+     - 
+   * - AMP_LO rise on the up ramps
+     - 0.714 Vpp
+     - 0.680 Vpp
+     - 0.723 Vpp
+     - 0.777 Vpp
+     - 
    * - Power, both rails
-     - 0.282 mW
-     - 0.437 mW
-     - 0.327 mW
-     - 0.462 mW
+     - 0.300 mW
+     - 0.456 mW
+     - 0.346 mW
+     - 0.538 mW
      - <= 2 mW at tt
    * - Jitter, .noise estimate
-     - 0.433 ps
-     - 0.522 ps
-     - 0.511 ps
-     - 0.413 ps
+     - 0.438 ps
+     - 0.529 ps
+     - 0.518 ps
+     - 0.428 ps
      - <= 1 ps
    * - Crystal drive held in reset
-     - 53.4 uW
+     - 54.3 uW
      - 31.2 uW
-     - 41.1 uW
-     - 46.3 uW
+     - 41.2 uW
+     - 46.6 uW
      - <= 100 uW
    * - Detector gain
-     - 0.734
-     - 0.717
-     - 0.708
+     - 0.745
+     - 0.712
+     - 0.702
      - 0.757
      - >= 0.7
-   * - AMP_LO hysteresis, slow ramp
-     - 1.83 %
-     - 2.06 %
-     - 2.22 %
-     - 1.23 %
+   * - AMP_LO hysteresis, 0.3 mV/us
+     - 2.45 %
+     - 2.04 %
+     - 2.11 %
+     - 2.02 %
      - 0.5 to 3 %
-   * - AMP_LO edges on the slow ramp
-     - 4
-     - 4
-     - 4
-     - 8
-     - 2 expected
+   * - AMP_HI hysteresis, 0.3 mV/us
+     - 1.93 %
+     - 1.60 %
+     - 1.67 %
+     - 1.62 %
+     - 
+   * - AMP_LO and AMP_HI edges, 0.3 mV/us
+     - 2 and 2
+     - 2 and 2
+     - 2 and 2
+     - 2 and 2
+     - exactly 2
    * - Duty cycle, XOUT 0.5 Vpp
      - 50.95 %
      - 50.90 %
@@ -115,7 +139,7 @@ crossings.
      - 50.41 %
      - 45 to 55 %
    * - Buffer loop phase margin
-     - 104.4 deg
+     - 104.3 deg
      - 109.4 deg
      - 108.6 deg
      - 105.2 deg
@@ -127,9 +151,9 @@ crossings.
      - 11.3 us
      - <= 1000 us
    * - Buffer input settling
-     - 16.5 us
+     - 16.6 us
      - 13.0 us
-     - 12.5 us
+     - 12.6 us
      - 19.3 us
      - <= 20 us
 
@@ -141,7 +165,11 @@ limit. Its reference filter (200 kohm of rhigh and 12 pF) is slowest with wcs
 resistors, and the cold, fast inverter needs the most accurate bias. The
 margin is kept as it is, because the filter halves the jitter estimate.
 
-AMP_LO gives extra pulses near its trips on the slow ramp: one at every
-crossing and at every sign-off corner, three at ff_wcs_cold. The lower
-comparator's hysteresis, about 2 mV at VPK, lies below the detector's 4 mV pp
-ripple. This is listed as open in signoff/pending (amp_lo_chatter).
+The detector gain is 0.702 at ss_bcs_hot, 0.3 % above its project row.
+
+The calibrated bench froze 14 at ff_hot_low and 15 at ff_wcs_cold. It
+judges each trial by AMP_LO on its drive sweeps' up ramps, where AMP_LO
+rises above its rise at the search's rate; a search at the crystal's rate
+keeps every code whose amplitude stays above the fall that it meets (0.618
+and 0.662 Vpp there), so it can freeze lower. This is listed in
+signoff/pending (calibrated_trial_judgement).

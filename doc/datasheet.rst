@@ -126,12 +126,37 @@ RESET      15                      RST_N is high
 START      31                      AMP_LO is high after 512 cycles of
                                    blanking (FAIL rises after 8192 cycles
                                    without it, and START keeps waiting)
-SEARCH     result with the bit     the bit's wait ends (2800, 2500, 2100, 1700
-           under test cleared      and 1300 cycles for bits 4 to 0); AMP_LO
-                                   high keeps the bit cleared
+SEARCH     result with the bit     the bit's wait ends, or the trial ends
+           under test cleared      early (below); AMP_LO high keeps the bit
+                                   cleared
 FROZEN     result, raised by the   reset, or a lost oscillation (to START)
            watchdog at most twice
 ========== ======================= ===========================================
+
+Each trial of the search lasts its bit's wait, given below. A trial whose
+envelope starts above its steady amplitude can only fall, so a trial that
+began with AMP_LO high ends early, with its bit set again, once AMP_LO is low
+on two successive synchronised samples from the trial's 100th cycle on,
+however early the fall came. The earliest early end is therefore 101 cycles
+after the trial's code is set. The starting level is AMP_LO's synchronised
+level at the trial's 20th cycle, not its first: a step down in code lowers
+XOUT at once through the Pierce ratio before the envelope moves, and AMP_LO
+may dip below its fall and rise again (doc/notes/early-decision-code-step.md).
+A trial that began low is judged only at the end of its wait, so a short
+low pulse after its rise cannot end it. An early end of bit 0 freezes the
+code exactly as the end of its wait does. With WAIT_SHORT high every wait
+is 16 cycles, and no trial ends early.
+
+=== =========== =====================================================
+Bit Wait        Note
+=== =========== =====================================================
+4   1300 cycles starts at START's flag; about two envelope time
+                constants of the core model at 50 ohm
+3   2500 cycles
+2   2100 cycles
+1   1700 cycles
+0   1300 cycles
+=== =========== =====================================================
 
 RESET holds code 15 rather than 31, so a crystal held in reset is driven well
 below its 100 uW (section 6, and the model run with reset held in section
@@ -406,19 +431,25 @@ motional current's power in 50 ohm at the steady amplitude.
      - extracted
 
 AMP_LO's trips are given twice. The detector bench drives XOUT with a pure
-sine through 10 kohm and 15.5 pF and ramps its amplitude, once at 6.7 mV/us
-and once ten times slower across the lower threshold. The slower ramp moves
-the rise by -1.3 to -1.9 % and the fall by +2.3 to +2.9 % against the faster
-one, so its hysteresis of 1.3 to 2.1 % is the static figure a settling
-envelope meets. The calibrated bench reads the trips on the oscillating core
-while its drive ramps in about 12 us, faster than the 3.4 us self-bias of XIN
-settles. Its fall lies 4 to 21 % below the detector bench's static fall. The
-cause is not isolated, so the frozen amplitude's margin is taken against the
-static fall: 9.6 % at tt, 13.6 % at ss_hot, 18.0 % at ss_cold and 7.1 % at
-ff_cold. The disagreement is listed as open (amp_lo_fall_search), and so is
-AMP_LO's extra pulse at each slow-ramp trip (amp_lo_chatter), because the
-lower comparator's hysteresis of about 2 mV at VPK lies below the detector's
-4 mV pp ripple.
+sine through 10 kohm and 15.5 pF and ramps its amplitude at 6.7 mV/us, then
+crosses each threshold at 0.3 mV/us, as slowly as the search's own
+crossings, in a narrow window placed from where VPK's mean meets it. Each
+comparator filters VPK and its threshold alike with 1 Mohm and 1 pF, so the
+fast ramp's trips come late: against it the slow windows move AMP_LO's rise
+by -3.2 to -5.2 % and its fall by +4.9 to +7.8 %, and their hysteresis,
+1.63 to 2.45 % for AMP_LO and 1.27 to 1.94 % for AMP_HI, is the static
+figure that a settling envelope meets. Each flag gives exactly two edges
+across its windows at every corner (project rows amp_lo_edges and
+amp_hi_edges). The calibrated bench reads AMP_LO's rise on the oscillating
+core while its drive ramps in about 12 us, where it comes 15 to 25 % above
+the slow rise. For the fall it drives the detector cells with the frozen
+code's own XOUT waveform (its mean and first five harmonics) and crosses the
+band above the fall at 0.3 mV/us (doc/notes/search-fall.md); that fall and
+the frozen amplitude's margin above it are in the table. The crest ratio of
+that waveform, its crest above its mean over half its peak-to-peak, is
+CAL_CREST. The calibrated bench still judges each trial on its up ramps, so
+it freezes a code that a search at the crystal's rate need not keep
+(calibrated_trial_judgement in signoff/pending).
 
 7. Mismatch
 -----------
@@ -509,61 +540,96 @@ bands.
 
 The core model (model/xo_core_model.va, compiled by OpenVAF with ``make
 model``) is a saturating transconductance set by the code, continuous in
-time. With v = V(XIN) - vmid, the current into XOUT is
+time. With vin and vout the swings of XIN and XOUT about vmid, the current
+sunk at XOUT is
 
 .. code-block:: text
 
-   i = isat(code) tanh(gm(code) v / isat(code)) + gout (V(XOUT) - vmid)
-       + (V(XOUT) - V(XIN)) / rfb + capacitances cin, cout and cfb
+   i = isat tanh(gm vin / isat) tanh((head + vout) / knee) - <i>
+       + gout (V(XOUT) - vmid) + (V(XOUT) - V(XIN)) / rfb
+       + capacitances cin, cout and cfb
 
    gm(code)   = gm_zero + gm_step code + gm_curve code^2
    isat(code) = isat_step code + isat_curve code^2
+   head(code) = head_zero + head_step code
+   gout(code) = gout_zero + gout_step code
+   cin(code)  = cin_zero + cin_step code + cin_curve code^2
 
-where the code is read from the logic's five code pins through a 1 us lag.
+The first tanh is the bias current's limit. The second is the NMOS leaving
+saturation: XOUT sits about 0.6 V above VSS, and from code 11 up its trough
+reaches VSS near the steady amplitude, where the fundamental current falls
+with amplitude instead of levelling off. <i> is the law's own average over
+2 us, taken back because the stack's current source holds the average
+current, so the pins keep their DC level. The code is read from the logic's
+five code pins through a 1 us lag.
+
 A second module (model/amp_window_model.va) turns XOUT into AMP_LO and
-AMP_HI: the envelope is taken from the mean square of XOUT's swing, and each
-flag rises and falls at fitted XOUT amplitudes.
+AMP_HI as the detector does. The envelope is taken from the mean square of
+XOUT's swing (two poles of 0.1 us), and a peak follower holds it: it charges
+with a time constant tattack while the envelope is above the held level and
+droops at a constant rate, so a rising envelope is seen at once and a
+falling one late. The held level feeds the comparators through a first-order
+filter (tfilter), and each flag rises and falls at fitted levels. Because the
+held level rests below the envelope by droop times tattack, the fitted trips
+are referred to it. The mean square averages a 50 MHz product, and uneven
+time steps bias it by up to 2.6 % (a sine alone at 1 ns steps); the power-up
+run holds its steps at 2 ns, where they stay even.
 
 The model bench (bench/model.py, the model bench of signoff/nevtal.toml)
 fits every parameter at the corner it is given, from block simulations of
-the same netlists that signoff simulates:
+the same netlists that signoff simulates. The fit codes are 4, 16 and 31,
+none of which is a code that the search freezes at 50 ohm:
 
-- gm from the IP's two-port at 25 MHz at codes 10, 11, 20 and 31, and gout,
-  rfb and the capacitances as its mean over codes 10, 20 and 31, each less
-  the load capacitors' own two-port;
-- isat at codes 11 and 31 from the core's large-signal fundamental current
-  on the calibrated bench's drive sweep (the drive current stands in for the
-  motional arm, and the IP's current at XOUT follows from it). XOUT clips
-  near ground at high codes, which a tanh does not follow, so isat is set
-  where it matters: in the model's own network, its describing function
-  must cross 50 ohm at the XOUT amplitude where the transistors do. isat
-  passes through the origin, since a line with an intercept put the model
-  18 % high at code 8 (doc/notes/model-isat-fit.md). The rms error of the
-  tanh against the measured in-phase transconductance, up to that
-  amplitude, is printed as fit_code_N_current_error_pct;
-- AMP_LO's and AMP_HI's rise and fall on the detector and comparators
-  alone, with XOUT driven by a sine through 10 kohm and 15.5 pF: a quick
-  rising survey, then a 3 mV/us triangle from 10 % below each rise to 1 %
-  above it and back. A trip not seen on the survey is printed as beyond the
-  sweep, and the model then never raises that flag.
+- gm from the core's two-port at 25 MHz, and gout, rfb and the capacitances
+  from the IP's two-port less the load capacitors' own, at each fit code;
+- isat at each fit code, and head and knee shared by every code, by least
+  squares on the core's fundamental current against XIN amplitude. The core
+  alone (bias, DAC, core and loads, with the calibrated bench's pads, C0 and
+  drive) is swept, and the windows up to 1.15 times the XIN amplitude of the
+  50 ohm crossing are used. The rms current error of the law, and of a tanh
+  alone fitted the same way, is printed at each fit code;
+- AMP_LO's and AMP_HI's rise and fall on the detector and comparators alone,
+  with XOUT driven by a sine through 10 kohm and 15.5 pF: a quick rising
+  survey finds where the hold node's mean meets each threshold, and a
+  3 mV/us triangle of the drive from 9.5 % below that level to 2 % above it
+  spans each flag's rise and fall. At that rate the comparators' lag
+  behind their ripple filters puts the rises 1.8 to 3.4 % above, and the
+  falls 1.2 to 2.5 % below, the detector bench's 0.3 mV/us trips (compared
+  after the table of figures below), so the model's hysteresis is wider
+  than the circuit's;
+- the follower's attack, droop and filter from the detector's response to an
+  XOUT step from 0.8 of AMP_LO's fall to 1.2 of its rise and back: tattack
+  so that the held level reaches 63 % of the step when VPK does, the droop
+  from VPK's slope on the way down over the detector's gain, and tfilter so
+  that AMP_LO falls as late after the step down as on the transistors.
 
 It then runs power-up in ngspice: the model, the load capacitors (the kit's
 cap_cmim netlist), the pads, the crystal of section 4 at 50 ohm with its
 motional arm started at the thermal amplitude (kT per mode), and nevtal_cal
 through d_cosim (built by Verilator, ``make model``), with full waits. The
-run ends once VALID and AMP_LO have both been high for five envelope time
-constants (2.7 ms at 50 ohm), so that a late watchdog step is seen, or at
-16 ms if VALID has not risen by then; frozen_ms is then the run's length
-and is printed as a lower bound. Last, the transistor circuit runs at the
-code held at the end with the calibrated bench's method, and the two steady
-amplitudes are compared. CAL_CLK is a squared sine, since the breakpoints of
-a pulse source damped the crystal (doc/notes/clock-breakpoint-damping.md).
+run ends once VALID and AMP_LO have both been high for three of the
+crystal's time constants 2 L1 / ESR (1.6 ms at 50 ohm), by which the steady
+amplitude lay within 0.13 % of its value after 2.7 ms at every corner
+(doc/cpu_time.rst), or at 16 ms if VALID has not risen by then; frozen_ms is then the run's length and
+is printed as a lower bound, and no agreement can be measured. Last, the
+transistor circuit runs at the frozen code with the calibrated bench's
+method, in a sweep of its own, and the two steady amplitudes are compared
+as twice XOUT's fundamental: the transistors' XOUT clips near VSS, so its
+peak-to-peak lies about 3 % above that. CAL_CLK is a squared sine, since the
+breakpoints of a pulse source damped the crystal
+(doc/notes/clock-breakpoint-damping.md). The power-up run takes steps of at
+most 2 ns. ngspice lowers its truncation-error tolerance trtol from 7 to 1
+while XSPICE devices (the bridges and d_cosim) are present, and that is what
+holds the steps near 2 ns. With trtol back at 7, steps of at most 2, 3 and
+4 ns took 0.77 to 0.85, 0.54 to 0.65 and 0.44 to 0.50 of the time at the
+four corners, but moved the peak drive by up to 3.0, 5.1 and 7.2 %, so the
+run keeps ngspice's default and 2 ns (doc/cpu_time.rst).
 
-The model bench's figures at each corner, from the CI run of section 6, are
-given below. The fits and the transistor amplitude come from the bench's own
-simulations of the extracted core, DAC and buffer (the trips from the
-detector and comparators, which are schematics), and the power-up figures
-from the model.
+The model bench's figures at each corner are given below, from the run
+named in the table's last line. The fits and the transistor amplitude come
+from the bench's own simulations of the extracted core, DAC and buffer (the
+trips from the detector and comparators, which are schematics), and the
+power-up figures from the model.
 
 .. list-table::
    :header-rows: 1
@@ -576,136 +642,267 @@ from the model.
      - ff_cold
      - Limit
      - Source
-   * - gm at code 31 (two-port)
+   * - gm at code 31 (core two-port)
      - 6.10 mS
      - 4.95 mS
      - 6.90 mS
      - 7.36 mS
      - 
      - extracted
-   * - isat at code 11
-     - 206 uA
-     - 204 uA
-     - 222 uA
-     - 199 uA
+   * - isat at code 4
+     - 75 uA
+     - 78 uA
+     - 73 uA
+     - 77 uA
+     - 
+     - extracted
+   * - isat at code 16
+     - 280 uA
+     - 273 uA
+     - 276 uA
+     - 290 uA
      - 
      - extracted
    * - isat at code 31
-     - 291 uA
-     - 315 uA
-     - 354 uA
-     - 266 uA
+     - 516 uA
+     - 500 uA
+     - 509 uA
+     - 536 uA
      - 
      - extracted
-   * - Steady XOUT at code 11, sweep
-     - 0.712 Vpp
-     - 0.627 Vpp
-     - 0.684 Vpp
-     - 0.752 Vpp
+   * - head at code 0
+     - 0.362 V
+     - 0.354 V
+     - 0.439 V
+     - 0.355 V
      - 
      - extracted
-   * - AMP_LO rise, slow ramp
-     - 0.653 Vpp
-     - 0.629 Vpp
-     - 0.578 Vpp
-     - 0.685 Vpp
+   * - knee
+     - 0.100 V
+     - 0.108 V
+     - 0.101 V
+     - 0.091 V
+     - 
+     - extracted
+   * - Current error at code 4, law
+     - 0.88 %
+     - 0.95 %
+     - 0.93 %
+     - 1.15 %
+     - 
+     - extracted
+   * - Current error at code 16, law
+     - 1.49 %
+     - 1.30 %
+     - 1.83 %
+     - 1.57 %
+     - 
+     - extracted
+   * - Current error at code 31, law
+     - 0.94 %
+     - 0.96 %
+     - 1.22 %
+     - 0.94 %
+     - 
+     - extracted
+   * - Current error at code 16, tanh alone
+     - 12.74 %
+     - 10.43 %
+     - 6.88 %
+     - 16.39 %
+     - 
+     - extracted
+   * - Current error at code 31, tanh alone
+     - 20.38 %
+     - 18.71 %
+     - 16.86 %
+     - 22.07 %
+     - 
+     - extracted
+   * - AMP_LO rise, 3 mV/us triangle
+     - 0.658 Vpp
+     - 0.635 Vpp
+     - 0.589 Vpp
+     - 0.693 Vpp
      - 
      - schematic
-   * - AMP_LO fall, slow ramp
-     - 0.633 Vpp
-     - 0.602 Vpp
-     - 0.560 Vpp
-     - 0.665 Vpp
+   * - AMP_LO fall, 3 mV/us triangle
+     - 0.618 Vpp
+     - 0.589 Vpp
+     - 0.542 Vpp
+     - 0.656 Vpp
      - 
      - schematic
-   * - AMP_HI rise, slow ramp
-     - 0.815 Vpp
-     - 0.772 Vpp
-     - 0.715 Vpp
-     - 0.862 Vpp
+   * - AMP_HI rise, 3 mV/us triangle
+     - 0.823 Vpp
+     - 0.780 Vpp
+     - 0.729 Vpp
+     - 0.865 Vpp
      - 
      - schematic
-   * - AMP_HI fall, slow ramp
-     - 0.787 Vpp
-     - 0.746 Vpp
-     - 0.698 Vpp
-     - 0.845 Vpp
+   * - AMP_HI fall, 3 mV/us triangle
+     - 0.781 Vpp
+     - 0.731 Vpp
+     - 0.683 Vpp
+     - 0.828 Vpp
+     - 
+     - schematic
+   * - Follower attack (tattack)
+     - 162 ns
+     - 365 ns
+     - 86 ns
+     - 46 ns
+     - 
+     - schematic
+   * - Follower droop at XOUT peak
+     - 30.0 V/ms
+     - 25.5 V/ms
+     - 32.6 V/ms
+     - 32.4 V/ms
+     - 
+     - schematic
+   * - Comparator filter (tfilter)
+     - 1.53 us
+     - 1.28 us
+     - 2.71 us
+     - 1.57 us
      - 
      - schematic
    * - Power-up to the frozen code
-     - 11.79 ms
-     - 12.16 ms
-     - 13.66 ms
-     - 11.62 ms
-     - <= 15 ms
-     - model
-   * - VALID
-     - 11.79 ms
-     - 12.16 ms
-     - 11.66 ms
-     - 11.62 ms
-     - 
+     - 7.28 ms
+     - 7.62 ms
+     - 6.14 ms
+     - 5.63 ms
+     - <= 15 ms, <= 10 ms
      - model
    * - Frozen code
-     - 11
      - 12
-     - 10
-     - 10
+     - 12
+     - 11
+     - 11
      - 
      - model
-   * - Steady XOUT amplitude, model
-     - 0.703 Vpp
-     - 0.669 Vpp
-     - 0.625 Vpp
-     - 0.690 Vpp
+   * - Steady XOUT, model
+     - 0.691 Vpp
+     - 0.616 Vpp
+     - 0.605 Vpp
+     - 0.713 Vpp
      - 
      - model
-   * - Steady XOUT amplitude, transistors
-     - 0.712 Vpp
-     - 0.649 Vpp
-     - 0.601 Vpp
+   * - Steady XOUT, transistors (2 x fundamental)
      - 0.716 Vpp
+     - 0.628 Vpp
+     - 0.627 Vpp
+     - 0.739 Vpp
      - 
      - extracted
    * - Model against transistors
-     - 1.23 %
-     - 3.08 %
-     - 4.00 %
-     - 3.70 %
+     - 3.53 %
+     - 1.92 %
+     - 3.47 %
+     - 3.54 %
      - <= 10 %
+     - both
+   * - Peak crystal drive
+     - 42.3 uW
+     - 39.4 uW
+     - 42.9 uW
+     - 42.3 uW
+     - 
      - model
-   * - Peak crystal drive in START
-     - 27.1 uW
-     - 27.9 uW
-     - 21.0 uW
-     - 26.9 uW
-     - 100 uW (crystal)
-     - model
-   * - Peak crystal drive, whole run
-     - 53.4 uW
-     - 49.7 uW
-     - 57.7 uW
-     - 51.7 uW
-     - 100 uW (crystal)
-     - model
-   * - Run length
-     - 14.50 ms
-     - 14.86 ms
-     - 16.37 ms
-     - 14.32 ms
+   * - Peak crystal drive at code 31
+     - 16.8 uW
+     - 20.9 uW
+     - 15.1 uW
+     - 13.4 uW
      - 
      - model
 
+The run is ``signoff sim signoff/nevtal.toml model --corner
+tt,ss_hot,ss_cold,ff_cold -j 4`` on the sources of the CI run of section 6.
 
-The model lay 1.2 to 4.0 % from the transistors at its frozen code, and it
-froze within 13.7 ms at every corner. At tt and ff_cold it froze at the
-same code as the search bench (11 and 10), at ss_hot and ss_cold one code
-lower (12 and 10), because it takes AMP_LO's trips from the static ramp,
-which lie below the search bench's (section 6). At ss_cold the
-code first froze at 9, inside AMP_LO's hysteresis, and the check period
-raised it 2 ms later. With isat fitted at codes 11 and 31 through the
-origin, isat peaks near code 25, so the model's steady amplitude stays
-between 1.02 and 1.07 Vpp from code 24 to 31; only START uses those codes.
+The model's trips are compared below with the detector bench's 0.3 mV/us
+windows (``signoff sim signoff/nevtal.toml detector --corner
+tt,ss_hot,ss_cold,ff_cold``), as model / detector bench in Vpp at XOUT. The
+detector bench drives XOUT the same way, so the difference is the
+comparators' lag at ten times the rate. The window model therefore lets
+AMP_LO rise about 2 to 3 % late and fall about 2 % early. At tt its trial
+of code 11 ran its full wait with AMP_LO low and it froze 12, while on the
+transistors code 11 settles at 0.696 Vpp (calibrated bench), above both
+rises; the model's amplitude lies 1.9 to 3.5 % below the transistors' as
+well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Model trip against the detector bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - AMP_LO rise
+     - 0.658 / 0.645 (+2.0 %)
+     - 0.635 / 0.619 (+2.7 %)
+     - 0.589 / 0.570 (+3.4 %)
+     - 0.693 / 0.675 (+2.6 %)
+   * - AMP_LO fall
+     - 0.618 / 0.633 (-2.4 %)
+     - 0.589 / 0.604 (-2.5 %)
+     - 0.542 / 0.556 (-2.5 %)
+     - 0.656 / 0.664 (-1.2 %)
+   * - AMP_HI rise
+     - 0.823 / 0.805 (+2.2 %)
+     - 0.780 / 0.764 (+2.1 %)
+     - 0.729 / 0.711 (+2.6 %)
+     - 0.865 / 0.850 (+1.8 %)
+   * - AMP_HI fall
+     - 0.781 / 0.793 (-1.5 %)
+     - 0.731 / 0.750 (-2.5 %)
+     - 0.683 / 0.697 (-2.0 %)
+     - 0.828 / 0.839 (-1.4 %)
+
+The model lay 1.92 to 3.54 % from its own transistor runs at the frozen code.
+The tanh alone leaves 7 to 22 % rms current error at codes 16 and 31, and
+the law with the NMOS term at most 1.9 % (doc/notes/model-fit-point.md).
+Each bit's decision at tt is listed below: trials that began with AMP_LO
+high and fell ended early, and the others ran their full waits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 20 40
+
+   * - Bit
+     - Code tried
+     - Cycles
+     - End
+     - Decision
+   * - 4
+     - 15
+     - 800
+     - full wait
+     - kept
+   * - 3
+     - 7
+     - 233
+     - ended early
+     - bit set again
+   * - 2
+     - 11
+     - 2100
+     - full wait
+     - bit set again
+   * - 1
+     - 13
+     - 1700
+     - full wait
+     - kept
+   * - 0
+     - 12
+     - 1300
+     - full wait
+     - kept
+
 Power-up at tt is shown below (section 13 has the other curves).
 
 .. image:: img/powerup_model.png
@@ -729,32 +926,34 @@ run took 6,661 s of CPU time on one core.
 A crystal of lower ESR needs less current, so its search ends at a lower
 code, where the steps are coarser, and its envelope settles more slowly. The
 model runs at 15 and 25 ohm at tt and ss_cold (``make model-records``,
-bench/records.toml, which also sweeps the saturation at code 3) are given
-below beside the 50 ohm runs of section 9. Each run compares the model with
-the transistors at its frozen code and at its own ESR.
+bench/records.toml) are given below beside the 50 ohm runs of section 9.
+Each run fits the model at its own ESR (the fit windows reach past that
+ESR's crossing) and compares it with a transistor run of its own at its
+frozen code, as twice XOUT's fundamental. Code 4, where the 15 ohm runs
+froze, is also a fit code; the bench prints that, and the comparison is
+still a sweep of its own.
 
 ======= ======= ========= ====== =========== =========== ======= ===========
 ESR     Corner  frozen_ms Code   Model       Transistors Error   Peak drive
 ======= ======= ========= ====== =========== =========== ======= ===========
-15 ohm  tt      12.25     7      0.700 Vpp   0.809 Vpp   13.5 %  29.6 uW
-15 ohm  ss_cold 12.01     6      0.677 Vpp   0.859 Vpp   21.2 %  39.3 uW
-25 ohm  tt      14.01     8      0.695 Vpp   0.771 Vpp   9.9 %   42.2 uW
-25 ohm  ss_cold 11.81     7      0.654 Vpp   0.788 Vpp   17.0 %  53.5 uW
-50 ohm  tt      11.79     11     0.703 Vpp   0.712 Vpp   1.2 %   53.4 uW
-50 ohm  ss_cold 13.66     10     0.625 Vpp   0.601 Vpp   4.0 %   57.7 uW
+15 ohm  tt      8.54      4      0.666 Vpp   0.664 Vpp   0.3 %   23.6 uW
+15 ohm  ss_cold 10.06     4      0.711 Vpp   0.724 Vpp   1.9 %   30.8 uW
+25 ohm  tt      7.58      7      0.706 Vpp   0.720 Vpp   1.9 %   33.3 uW
+25 ohm  ss_cold 7.89      6      0.621 Vpp   0.678 Vpp   8.5 %   39.8 uW
+50 ohm  tt      7.28      12     0.691 Vpp   0.716 Vpp   3.5 %   42.3 uW
+50 ohm  ss_cold 6.14      11     0.605 Vpp   0.627 Vpp   3.5 %   42.9 uW
 ======= ======= ========= ====== =========== =========== ======= ===========
 
-Every run froze within the 15 ms power-up time (at 25 ohm and tt the check
-period raised the code once, 2 ms after VALID), and every steady amplitude
-lies in the 0.5 to 0.9 Vpp window on both the model and the transistors.
-Below 50 ohm, however, the model lies 10 to 21 % below the transistors at
-codes 6 to 8, outside the 10 % of the agreement row: the tanh fitted at
-codes 3, 11 and 31 does not follow the core's compression there, and the
-transistors' amplitude at the model's code reaches 0.86 Vpp. The ESR range
-from 15 to 50 ohm therefore holds on the model, and is indicative only below
-50 ohm (model_esr_range in signoff/pending). An earlier set of these runs,
-with isat fitted as a line with an intercept, froze at 21.95 ms at 15 ohm
-and ss_cold (doc/notes/model-isat-fit.md).
+The runs are ``make model-records JOBS=4`` and, at 50 ohm, the model bench
+run of section 9, on the same sources. Every run froze within 10.1 ms, and
+every steady amplitude lies in the 0.5 to 0.9 Vpp window on both the model
+and the transistors (0.673 to 0.737 Vpp peak-to-peak on the transistors
+below 50 ohm). The model lies within the 10 % of the agreement row at every
+ESR, so the ESR range below 50 ohm is no longer open. Its current error at
+the fit codes grows to 4.8 % at 25 ohm and code 4, where the fit reaches
+further past the crossing. Before the law gained its NMOS term, the model
+lay 10 to 21 % below the transistors at codes 6 to 8 here
+(doc/notes/model-fit-point.md).
 
 With RST_N held for 8 ms (model_reset_held of bench/records.toml), the
 amplitude settles at code 15 and the crystal drive is 53.5 uW at tt and
@@ -840,18 +1039,25 @@ The logic (rtl/nevtal_cal.sv) is synthesisable SystemVerilog. Its
 self-checking Icarus testbench (rtl/tb_nevtal_cal.sv, ``make rtl-test``, the
 rtl bench) runs the search against forced comparator outputs and against a
 behavioural oscillator whose steady amplitude per code and envelope time
-constant are the core model's at tt (section 9: 0.546, 0.916, 1.067 and
-1.024 Vpp at codes 8, 16, 24 and 31, and 451 us near equilibrium). It ends
-with failures = 0 and unknown_outputs = 0 (reset test). Its cases cover the
-search order and waits, the blanking, VDDA late after VDDD, an asynchronous
-reset, the watchdog's raises with VALID held (a drift of 0.92 after the
-freeze of 0.88 ends two codes up), a lost oscillation (VALID falls 24.00 ms after
-the flag, START at code 31, FAIL 8.19 ms later), AMP_LO returning 50 ms
-later (a fresh search), and a code inside a 2 % hysteresis band (raised by
-the check period, frozen at 12.91 ms). With a 1.8 ms envelope (a 15 ohm
-crystal) one case of four freezes one code low; the check period raises it
-and the code is frozen at 18.16 ms, over the 15 ms power-up time, which
-stays a listed miss of the testbench.
+constant are the core model's at tt (section 9: 0.498, 0.815, 0.985 and
+1.099 Vpp at codes 8, 16, 24 and 31, and 329 us near equilibrium, from
+``signoff sim signoff/nevtal.toml model --corner tt``). It ends with
+failures = 0 and unknown_outputs = 0 (reset test). Its cases cover the
+search order and waits, the early decisions (a fall at cycle 50 of a trial
+that began high ends it at cycle 101, a fall at cycle 300 at cycle 304, and a
+three-cycle low pulse after a rise, a one-cycle glitch and a dip at the code
+step each leave the full wait), the blanking, VDDA late after VDDD, an
+asynchronous reset, the watchdog's raises with VALID held (a drift of 0.92
+after the freeze ends one code up, of 0.88 two codes up), a lost oscillation
+(VALID falls 24.00 ms after the flag, START at code 31, FAIL 8.19 ms later),
+AMP_LO returning 50 ms later (a fresh search), and a code inside a 2 %
+hysteresis band (raised by the check period, frozen at 7.64 ms). With the
+50 ohm envelope every search froze within 5.5 to 8.7 ms. With a 1.8 ms
+envelope (a 15 ohm crystal) two cases of four (targets 10 and 20) search one
+code low; the check period raises each with VALID held, frozen at 8.89 and
+11.91 ms, within the 15 ms power-up time, and both stay listed misses of the
+testbench because the searched code is not the lowest one above the
+threshold.
 
 The logic goes through the kit's stock OpenROAD flow by one short script
 (``make flow``, flow/run.py with flow/config.mk and flow/nevtal_cal.sdc), at
@@ -864,12 +1070,12 @@ bench in the CI run of section 6 are given below.
 Flow figure                        Value         Limit
 ================================== ============= =======
 Routing, antenna and final checks  0 violations  0
-Worst slack, slow corner           0.349 ns      >= 0
-Worst slack, fast corner           0.115 ns      >= 0
-Standard cells (fill excluded)     355
-Cell area                          4,808 um2
-Core area                          10,827 um2
-Die area, with the power ring      20,044 um2
+Worst slack, slow corner           0.409 ns      >= 0
+Worst slack, fast corner           0.139 ns      >= 0
+Standard cells (fill excluded)     369
+Cell area                          5,015 um2
+Core area                          11,583 um2
+Die area, with the power ring      20,956 um2
 ================================== ============= =======
 
 The worst slack at both corners is a hold check. The fast corner's figure is
@@ -910,24 +1116,18 @@ blanking and wait (system bench).
 14. Open items
 --------------
 
-The items below are not met or not characterised yet, and each is listed in
-signoff/pending.
+The items below are not met or not characterised yet. Each but the first,
+which the specification does not ask for, is listed in signoff/pending.
 
 - The bias, the load capacitors, the detector, the comparators and the top
   level are not drawn, and their wiring is still estimated.
-- AMP_LO gives one extra pulse at a trip on the detector bench's slow ramp
-  at every corner, because the lower comparator's hysteresis (about 2 mV at
-  VPK) lies below the detector's 4 mV pp ripple (amp_lo_chatter).
-- AMP_LO's fall on the search bench's drive ramp lies 4 to 21 % below the
-  detector bench's static fall, and its rise up to 14 % above it (0.651
-  against 0.572 Vpp at ss_cold). The cause is not isolated
-  (amp_lo_fall_search). The model takes its trips from the static ramp, so
-  its frozen code can differ from the search bench's by one.
-- In the logic's testbench, a 1.8 ms envelope (a 15 ohm crystal) freezes one
-  case of four one code low, and the check period raises it at 18.16 ms,
-  over the 15 ms power-up time (search_slow_envelope).
-- Below 50 ohm the model lies 10 to 21 % from the transistors at its frozen
-  code, so the ESR range below 50 ohm is indicative only (section 10,
-  model_esr_range).
+- The calibrated bench judges each trial by AMP_LO on its drive sweeps' up
+  ramps, where AMP_LO rises 15 to 25 % above its rise at the search's rate,
+  so it froze 13 at tt and 12 at ss_cold where a search at the crystal's
+  rate can keep a lower code, down to an amplitude just above the fall that
+  the search meets (calibrated_trial_judgement).
+- In the logic's testbench, a 1.8 ms envelope (a low-ESR crystal) searches
+  two cases of four one code low, and the check period raises each, frozen
+  at 8.89 and 11.91 ms (search_slow_envelope).
 - One whole CI run takes about 42 minutes on 8 cores, against the 30
   minutes aimed at (doc/cpu_time.rst, ci_time).

@@ -10,7 +10,9 @@ come from the first review of the architecture (Design review of the
 architecture, sections 1 to 10). Cases R2-1 to R2-3 come from a second review
 of the plan and the specification, also by reading. Findings 11 to 18 come
 from the review of the first cut and of the plan for the layouts, the model
-and the logic (Design review of the architecture, sections 11 to 18). Each row gives the failing
+and the logic (Design review of the architecture, sections 11 to 18), and
+findings 19 to 27 from the review of the model, the drawn blocks and the
+plan beyond the specification (sections 19 to 27). Each row gives the failing
 case, its severity, the fix taken and the test or run that covers it. A
 figure quoted here names the run that made it; every such run is on the
 schematic at the typical corner unless stated.
@@ -228,5 +230,110 @@ The findings are listed below.
      - The first watchdog period after the freeze is a 2000-cycle check
        period until AMP_LO is seen high or the code is raised once
        (doc/notes/hysteresis-band-freeze.md).
-     - Icarus case ``band`` (code 9 in a 2 % band freezes at 12.91 ms, and
-       at 18.91 ms without the check period); powerup row at ss_cold.
+     - Icarus case ``band`` (code 9 in a 2 % band is raised by the check
+       period, frozen at 7.64 ms with early decisions and bit 4's 800-cycle
+       wait; 12.91 ms before them); powerup row at ss_cold.
+   * - 19
+     - The model's agreement was measured at its own fit point: isat was set
+       at codes 11 and 31 so that the model crossed 50 ohm at the
+       transistors' amplitude, and the model froze at 11 (1.23 % by
+       construction). The tanh left 11 to 43 % rms current error.
+     - high
+     - The law gained the NMOS's triode term, tanh((head + vout) / knee),
+       fitted by least squares to the core's fundamental current at codes
+       4, 16 and 31, never to a steady amplitude; gout and cin follow the
+       code. The agreement compares a transistor run of its own at the
+       frozen code, as twice XOUT's fundamental
+       (doc/notes/model-fit-point.md).
+     - model_agreement at every corner (ROW19_AGREEMENT); the current error
+       printed at each fit code (at most 1.9 %); the model records at 15
+       and 25 ohm (datasheet section 10).
+   * - 20
+     - AMP_LO chatters at each trip of the detector bench's slow ramp, at
+       every corner: the hysteresis, about 2 mV at VPK, lies below the
+       detector's 4 mV pp ripple.
+     - medium
+     - One matched RC on each comparator input, VPK, VTL and VTH alike:
+       1 Mohm of rhigh and 1 pF of cap_cmim, a corner near 160 kHz, which
+       leaves 17 uV pp of the ripple at tt. The filters alone left a kick at
+       each slow trip, so the hysteresis current is steered to VDDA while
+       its flag is high and a keeper holds LOUT2 once AMP_LO has fallen
+       (doc/notes/comparator-ripple-filter.md,
+       doc/notes/comparator-switching-kick.md). The hysteresis stays near
+       2 mV at the comparators' inputs. The detector bench crosses each
+       threshold at 0.3 mV/us in a narrow window.
+     - Project rows amp_lo_edges and amp_hi_edges (exactly 2 edges on the
+       0.3 mV/us windows) at every corner: 2 and 2 at tt, ss_hot, ss_cold
+       and ff_cold (``signoff sim signoff/nevtal.toml detector --corner
+       tt,ss_hot,ss_cold,ff_cold``); the corner crossings in doc/crossings.rst.
+   * - 21
+     - The window model filtered the mean square symmetrically while a peak
+       follower charges at once and droops at its sink current; the search
+       bench's AMP_LO fall lay 4 to 21 % below the static fall, cause not
+       isolated.
+     - medium
+     - The window model holds its envelope in a follower whose attack,
+       droop and filter are fitted from the detector's response to an
+       amplitude step up and down (datasheet section 9). The search bench's
+       low fall was the speed of its own down ramp: the detector's coupling
+       passes the rise of XOUT's mean as the core clips less, and the
+       follower and comparator lag it, about 2.4 us at tt and 3.8 us at
+       ss_cold; at 1 mV/us the fall came within 1 % of the static one
+       (doc/notes/search-fall.md). The bench now meets the fall at the
+       search's rate on the detector cells, driven by the frozen code's own
+       XOUT waveform.
+     - The model bench prints the fitted attack, droop and delay and each
+       bit's decision at every corner. The calibrated bench prints the fall
+       that the search meets and the frozen amplitude's margin above it
+       (amp_lo_fall_search_pp, amp_lo_margin_search_pct; datasheet
+       section 6). Its trials are still judged on the drive sweeps' up
+       ramps (calibrated_trial_judgement in signoff/pending).
+   * - 22
+     - A fresh clone's CI ran 39 to 42 minutes against the 30 aimed at; the
+       planted detector fault alone reruns the model bench at four corners.
+     - medium
+     - ROW22_FIX
+     - doc/cpu_time.rst; ci_time in signoff/pending until a clean run is
+       within 30 minutes.
+   * - 23
+     - Power-down misses 1 uA while CAL_CLK runs, and VALID stays high if
+       the host stops CAL_CLK.
+     - medium
+     - Not covered yet: the enable mode is not built.
+     - None yet.
+   * - 24
+     - Early decisions alone leave power-up near 10 to 12 ms: bit 4's trial
+       is always kept and ran its full 2.8 ms.
+     - medium
+     - A trial that began with AMP_LO high (sampled at its 20th cycle) ends
+       with its bit set again on two successive low samples from its 100th
+       cycle on; a trial that began low is judged at the end of its wait.
+       Bit 4's wait is 800 cycles, about two envelope time constants of the
+       model at 50 ohm (at most 377 us near code 15, at ss_cold). A code
+       step's own dip first ended good trials early
+       (doc/notes/early-decision-code-step.md).
+     - Icarus cases (rtl bench, logic_bench row): a fall at cycle 50 ends the
+       trial at cycle 101, a fall at 300 at 304, a three-cycle pulse after a
+       rise, a one-cycle glitch and a dip at the code step leave the full
+       wait, and bit 0's early end freezes with the check period. Project
+       row powerup_early (model, at most 10 ms) at every corner
+       (ROW24_POWERUP).
+   * - 25
+     - A CLOAD change while frozen leaves the window with VALID high.
+     - high
+     - Not covered yet: the load-capacitor bank is not built.
+     - None yet.
+   * - 26
+     - The warm restart never judges the kept code.
+     - medium
+     - Not covered yet: the enable mode is not built.
+     - None yet.
+   * - 27
+     - Twice the hysteresis would put it at 3.2 to 3.9 % at XOUT, over its
+       own row, and the window's floor under 0.5 Vpp.
+     - medium
+     - The hysteresis stays near 2 mV at VPK; the ripple is filtered
+       instead (finding 20).
+     - amp_lo_hysteresis at every corner (1.63 to 2.45 % at XOUT at tt,
+       ss_hot, ss_cold and ff_cold, detector bench) and the edge-count
+       rows.

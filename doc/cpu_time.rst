@@ -238,9 +238,40 @@ SIGNOFF PASS. A third, on the last sources with the machine to itself, took
 
 The model bench was rebuilt with the fit at codes 4, 16 and 31 (datasheet,
 section 9). Its stages, from the times of the files in the run folders of
-one CI run, are given in the table below (STAGE_TABLE_RUN).
+one CI run on a fresh clone (``.ci/run``, 8 cores, eight runs at once), are
+given in the table below.
 
-STAGE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 36
+
+   * - Stage
+     - Wall (s), tt / ss_hot / ss_cold / ff_cold
+     - Note
+   * - Two-ports, IP and core alone, three codes
+     - 9 / 7 / 9 / 9
+     - .op and two .ac each
+   * - Saturation sweeps on the core alone, three codes
+     - 74 / 68 / 93 / 76
+     -
+   * - Trip survey
+     - 34 / 30 / 31 / 34
+     - 0.5 to 1.0 Vpp at 20 mV/us
+   * - Trip triangles
+     - 96 / 80 / 86 / 116
+     - both comparators at 3 mV/us, one run each corner
+   * - Detector steps
+     - 17 / 15 / 19 / 18
+     -
+   * - Power-up on the model
+     - 144 / 154 / 133 / 130
+     - 7.4 to 9.2 ms at steps of at most 2 ns
+   * - Transistors at the frozen code
+     - 83 / 97 / 95 / 81
+     - one sweep of the whole IP
+   * - Whole run
+     - 456 / 449 / 465 / 465
+     - 591 to 680 s in the bench's first run with these fit codes
 
 Power-up step
 -------------
@@ -374,4 +405,41 @@ near 1.5 ns: 101,810 points against 99,718 at 2 ns). The agreement's
 transistor run now takes one sweep where it found the crossing, without a
 second one for AMP_LO's state, which the comparison does not use.
 
-MODEL_CPU_SUMMARY
+The model bench now takes 7.5 to 7.8 minutes of wall time a corner with
+the machine full, against the 5 CPU minutes aimed at. Its shares are the
+power-up (28 to 34 %), the trip survey, triangles and steps (28 to 36 %),
+the fit sweeps (15 to 20 %) and the transistor run at the frozen code (17
+to 22 %). The comparisons above show that the power-up cannot be cut
+further without moving a figure by more than 1 %; the other stages were not
+compared at other settings.
+
+Whole CI run
+------------
+
+One whole ``.ci/run`` on a fresh clone of the sources of this issue, beside
+the shared folder, with an empty HOME and the machine to itself, ended
+SIGNOFF PASS on all four configurations (spec 30 of 30, faults 4 of 4 and
+the layout fault) in 48.7 minutes of wall time and 258 minutes of user CPU
+time: spec check 1867 s and planted faults 950 s. The run before the ripple
+filters took 41.7 minutes and 226 CPU minutes.
+
+From the times of the files in its run folders, the spec check ran the
+calibrated bench's twelve runs first (602 to 692 s for the four nominal
+runs, 367 to 432 s for the samples), then the duty runs (86 to 105 s each),
+the whole circuit (498 to 591 s), the model (449 to 465 s) and last the
+detector (430 to 445 s), eight at a time. 258 CPU minutes over 8 cores is
+32 minutes even if perfectly packed. In each nominal calibrated run the
+detector runs of the fall at the search's rate took 106 to 157 s, in place
+of one or two down-ramp sweeps of the whole IP (about 90 s each); each
+detector run took about 90 s more than before (its 0.3 mV/us windows); and
+each model run took 135 to 215 s less than the bench's first run with the
+fit at codes 4, 16 and 31 (591 to 680 s, the four corners at once with
+other simulations beside them).
+
+The planted detector fault runs the powerup row alone, that is the model
+bench at four corners, and signoff gives each fault two cores: two waves of
+422 to 474 s each (16 ms of power-up at code 31 without VALID, after the
+fits and the survey). That is 950 s of the run's wall time on a machine
+that is otherwise idle by then.
+
+The CI time stays open (ci_time in signoff/pending) with these figures.

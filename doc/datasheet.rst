@@ -150,8 +150,11 @@ is 16 cycles, and no trial ends early.
 === =========== =====================================================
 Bit Wait        Note
 === =========== =====================================================
-4   1300 cycles starts at START's flag; about two envelope time
-                constants of the core model at 50 ohm
+4   800 cycles  starts at START's flag; about two envelope time
+                constants of the core model at 50 ohm near code 15,
+                at most 377 us (ss_cold; 262 us at tt), interpolated
+                between codes 12 and 16 of the model bench run of
+                section 9
 3   2500 cycles
 2   2100 cycles
 1   1700 cycles
@@ -183,18 +186,21 @@ raised without bound. The power-up time is taken at the last change of
 CODE while VALID is high, not at the rise of VALID.
 
 The crystal drive during calibration comes from the model runs of section 9.
-At code 31 in START the drive peaks at 21.0 to 27.9 uW, because AMP_LO is
+At code 31 in START the drive peaks at 13.4 to 20.9 uW, because AMP_LO is
 seen near 0.6 Vpp and the search then lowers the code, and over the whole
-power-up it peaks at 49.7 to 57.7 uW during the search. With reset held
-first, START begins at a settled amplitude and peaks higher (section 10).
-No model run went above 100 uW.
+power-up it peaks at 39.4 to 42.9 uW during the search. With reset held
+first, START begins at code 15's settled amplitude and rises through the
+512 blanking cycles at code 31: the drive then peaks at 83.5 uW at tt and
+102.7 uW at ss_cold, above the crystal's 100 uW for 92 us at ss_cold
+(section 10; listed in signoff/pending as reset_start_drive).
 
 6. Characteristics
 ------------------
 
 The figures below come from one CI run of ``make test`` (``signoff run
 signoff/nevtal.toml``) on the committed design, one run per bench and corner
-without mismatch. Each figure's bench is named in its row, and each can be
+without mismatch, and the table was printed from that run's folders by
+``python3 doc/tables.py build/signoff/nevtal/spec``. Each figure's bench is named in its row, and each can be
 repeated alone by ``signoff sim signoff/nevtal.toml BENCH --corner CORNER
 --samples 0``. signoff labels such rows "met on the schematic", because part
 of the circuit is still a schematic. The system runs end after the first
@@ -222,138 +228,178 @@ motional current's power in 50 ohm at the steady amplitude.
      - negres
      - extracted
    * - Frozen code
-     - 11
      - 13
+     - 15
+     - 12
      - 11
-     - 10
-     -
+     - 
      - calibrated
      - extracted
    * - XOUT amplitude, frozen code
-     - 0.697 Vpp
-     - 0.689 Vpp
-     - 0.663 Vpp
-     - 0.717 Vpp
+     - 0.768 Vpp
+     - 0.759 Vpp
+     - 0.733 Vpp
+     - 0.754 Vpp
      - 0.5 to 0.9 Vpp
      - calibrated
      - extracted
    * - XOUT amplitude, code below
-     - 0.652 Vpp
-     - 0.649 Vpp
-     - 0.605 Vpp
-     - 0.679 Vpp
-     -
+     - 0.732 Vpp
+     - 0.727 Vpp
+     - 0.660 Vpp
+     - 0.718 Vpp
+     - 
      - calibrated
      - extracted
    * - XOUT amplitude, code above
-     - 0.735 Vpp
-     - 0.726 Vpp
-     - 0.733 Vpp
-     - 0.751 Vpp
-     -
+     - 0.797 Vpp
+     - 0.786 Vpp
+     - 0.771 Vpp
+     - 0.780 Vpp
+     - 
      - calibrated
      - extracted
-   * - AMP_LO rise at XOUT, frozen code's sweep
-     - 0.701 Vpp
-     - 0.673 Vpp
-     - 0.651 Vpp
-     - 0.715 Vpp
-     -
+   * - AMP_LO rise at XOUT, frozen code's up ramps
+     - 0.745 Vpp
+     - 0.746 Vpp
+     - 0.714 Vpp
+     - 0.756 Vpp
+     - 
      - calibrated
      - extracted
-   * - AMP_LO fall at XOUT, frozen code's down ramp
-     - 0.583 Vpp
-     - 0.490 Vpp
-     - 0.445 Vpp
-     - 0.643 Vpp
-     -
+   * - AMP_LO fall at the search's rate, frozen code's waveform
+     - 0.638 Vpp
+     - 0.611 Vpp
+     - 0.564 Vpp
+     - 0.672 Vpp
+     - 
+     - calibrated
+     - schematic
+   * - Frozen amplitude above that fall
+     - 20.3 %
+     - 24.2 %
+     - 29.9 %
+     - 12.2 %
+     - 
      - calibrated
      - extracted
-   * - AMP_HI trip at XOUT
-     - 0.828 Vpp
-     - 0.810 Vpp
-     - 0.805 Vpp
-     - 0.861 Vpp
-     -
+   * - Crest ratio of the frozen code's XOUT
+     - 0.9977
+     - 0.9971
+     - 0.9983
+     - 0.9965
+     - 
      - calibrated
      - extracted
-   * - AMP_LO rise, slow ramp, sine
-     - 0.647 Vpp
-     - 0.620 Vpp
-     - 0.572 Vpp
-     - 0.678 Vpp
-     -
+   * - AMP_HI trip at XOUT, up ramps
+     - 0.865 Vpp
+     - 0.857 Vpp
+     - 0.889 Vpp
+     - 0.871 Vpp
+     - 
+     - calibrated
+     - extracted
+   * - AMP_LO rise, 0.3 mV/us, sine
+     - 0.645 Vpp
+     - 0.619 Vpp
+     - 0.569 Vpp
+     - 0.675 Vpp
+     - 
      - detector
-     - extracted
-   * - AMP_LO fall, slow ramp, sine
-     - 0.635 Vpp
-     - 0.607 Vpp
-     - 0.562 Vpp
-     - 0.669 Vpp
-     -
+     - schematic
+   * - AMP_LO fall, 0.3 mV/us, sine
+     - 0.633 Vpp
+     - 0.604 Vpp
+     - 0.556 Vpp
+     - 0.664 Vpp
+     - 
      - detector
-     - extracted
-   * - AMP_LO hysteresis, slow ramp
-     - 1.82 %
-     - 2.14 %
-     - 1.83 %
-     - 1.30 %
+     - schematic
+   * - AMP_LO hysteresis, 0.3 mV/us
+     - 1.97 %
+     - 2.36 %
+     - 2.45 %
+     - 1.63 %
      - 0.5 to 3 %
      - detector
-     - extracted
-   * - AMP_HI rise, fast ramp, sine
-     - 0.816 Vpp
-     - 0.777 Vpp
-     - 0.722 Vpp
-     - 0.861 Vpp
-     -
+     - schematic
+   * - AMP_HI rise, 0.3 mV/us, sine
+     - 0.805 Vpp
+     - 0.764 Vpp
+     - 0.711 Vpp
+     - 0.850 Vpp
+     - 
      - detector
-     - extracted
+     - schematic
+   * - AMP_HI fall, 0.3 mV/us, sine
+     - 0.793 Vpp
+     - 0.750 Vpp
+     - 0.697 Vpp
+     - 0.839 Vpp
+     - 
+     - detector
+     - schematic
+   * - AMP_LO and AMP_HI edges, 0.3 mV/us
+     - 2 and 2
+     - 2 and 2
+     - 2 and 2
+     - 2 and 2
+     - exactly 2
+     - detector
+     - schematic
+   * - AMP_LO rise and fall, 6.7 mV/us
+     - 0.671 Vpp and 0.599 Vpp
+     - 0.647 Vpp and 0.567 Vpp
+     - 0.601 Vpp and 0.515 Vpp
+     - 0.697 Vpp and 0.633 Vpp
+     - 
+     - detector
+     - schematic
    * - Detector gain
-     - 0.740
-     - 0.715
-     - 0.734
-     - 0.754
+     - 0.732
+     - 0.710
+     - 0.745
+     - 0.746
      - >= 0.7
      - detector
-     - extracted
+     - schematic
    * - Power, both rails, frozen code
-     - 0.402 mW
-     - 0.354 mW
-     - 0.282 mW
-     - 0.476 mW
+     - 0.448 mW
+     - 0.390 mW
+     - 0.300 mW
+     - 0.500 mW
      - <= 2 mW at tt
      - calibrated
      - extracted
    * - Jitter, .noise estimate
-     - 0.458 ps
-     - 0.521 ps
-     - 0.433 ps
-     - 0.411 ps
+     - 0.470 ps
+     - 0.533 ps
+     - 0.438 ps
+     - 0.417 ps
      - <= 1 ps
      - calibrated
      - extracted
    * - Jitter from the noise at XOUT alone
-     - 0.336 ps
-     - 0.349 ps
-     - 0.295 ps
-     - 0.325 ps
-     -
+     - 0.354 ps
+     - 0.367 ps
+     - 0.304 ps
+     - 0.333 ps
+     - 
      - calibrated
      - extracted
    * - Crystal drive, frozen code
-     - 32.3 uW
-     - 36.1 uW
-     - 32.5 uW
-     - 29.7 uW
-     - <= 100 uW
+     - 39.0 uW
+     - 43.0 uW
+     - 39.2 uW
+     - 32.8 uW
+     - 
      - calibrated
      - extracted
    * - Crystal drive, held in reset (code 15)
-     - 45.0 uW
-     - 42.9 uW
-     - 53.4 uW
-     - 44.2 uW
+     - 45.1 uW
+     - 43.0 uW
+     - 54.3 uW
+     - 44.3 uW
      - <= 100 uW
      - calibrated
      - extracted
@@ -384,15 +430,15 @@ motional current's power in 50 ohm at the steady amplitude.
    * - Core bias settling
      - 8.24 us
      - 9.00 us
-     - 11.33 us
+     - 11.35 us
      - 7.19 us
      - <= 1000 us
      - startup
      - extracted
    * - Buffer input settling
      - 15.58 us
-     - 15.39 us
-     - 16.52 us
+     - 15.41 us
+     - 16.63 us
      - 14.99 us
      - <= 20 us
      - startup
@@ -414,16 +460,16 @@ motional current's power in 50 ohm at the steady amplitude.
      - system
      - extracted
    * - Clock, whole circuit
-     - 24.990 MHz
+     - 24.989 MHz
      - 24.988 MHz
-     - 24.987 MHz
+     - 24.988 MHz
      - 24.991 MHz
      - 24.9 to 25.1 MHz
      - system
      - extracted
    * - Envelope growth at full code
      - 4.52 %
-     - 3.90 %
+     - 3.89 %
      - 4.28 %
      - 4.54 %
      - >= 0.1 %
@@ -441,13 +487,14 @@ by -3.2 to -5.2 % and its fall by +4.9 to +7.8 %, and their hysteresis,
 figure that a settling envelope meets. Each flag gives exactly two edges
 across its windows at every corner (project rows amp_lo_edges and
 amp_hi_edges). The calibrated bench reads AMP_LO's rise on the oscillating
-core while its drive ramps in about 12 us, where it comes 15 to 25 % above
+core while its drive ramps in about 12 us, where it comes 12 to 25 % above
 the slow rise. For the fall it drives the detector cells with the frozen
 code's own XOUT waveform (its mean and first five harmonics) and crosses the
 band above the fall at 0.3 mV/us (doc/notes/search-fall.md); that fall and
 the frozen amplitude's margin above it are in the table. The crest ratio of
 that waveform, its crest above its mean over half its peak-to-peak, is
-CAL_CREST. The calibrated bench still judges each trial on its up ramps, so
+0.9965 to 0.9983, so the sine of the detector bench stands in for it within
+0.4 %. The calibrated bench still judges each trial on its up ramps, so
 it freezes a code that a search at the crystal's rate need not keep
 (calibrated_trial_judgement in signoff/pending).
 
@@ -456,17 +503,22 @@ it freezes a code that a search at the crystal's rate need not keep
 
 Mismatch runs at tt in CI, with fixed seeds, as the specification's mismatch
 rows ask. Over its 8 samples of the search (``signoff sim signoff/nevtal.toml
-calibrated --corner tt``), the frozen code was 11 or 12 and the XOUT
-amplitude 0.694 to 0.742 Vpp; power 0.397 to 0.430 mW, jitter 0.458 to
-0.465 ps, crystal drive 32.0 to 36.4 uW at the frozen code and 44.5 to
-46.1 uW in reset, and AMP_HI trip 0.823 to 0.841 Vpp at XOUT. Over 10 samples
+calibrated --corner tt``, in the CI run of section 6), the frozen code was
+13 in every sample and the XOUT amplitude 0.762 to 0.778 Vpp; power 0.442
+to 0.452 mW, jitter 0.469 to 0.473 ps, crystal drive 38.3 to 39.9 uW at the
+frozen code and 44.5 to 46.2 uW in reset, and AMP_HI trip 0.864 to
+0.879 Vpp at XOUT. The samples skip the neighbour codes and the fall at the
+search's rate. Like the nominal run, they judge each trial on the drive
+sweeps' up ramps (section 6). Over 10 samples
 of the buffer at 0.5 Vpp (``signoff sim signoff/nevtal.toml duty --corner
 tt``), the duty cycle was 50.67 to 51.14 %.
 
 The same fixed seeds were run at the extreme corners by ``make
-mismatch-corners`` (8 samples of the search and 10 of the buffer at 0.5 Vpp
-at ss_cold and ff_cold). Every row was met. The spread over the samples is
-given below.
+mismatch-corners JOBS=6`` (8 samples of the search and 10 of the buffer at
+0.5 Vpp at ss_cold and ff_cold), on the sources of the CI run of section 6.
+Every row was met. The spread over the samples is given below. AMP_HI rose
+on the search's up ramps in 5 of the 8 samples at ff_cold; the range is
+over those.
 
 .. list-table::
    :header-rows: 1
@@ -477,28 +529,28 @@ given below.
      - ff_cold
      - Limit
    * - Frozen code
+     - 12 to 13
      - 11 to 12
-     - 10 to 11
      -
    * - XOUT amplitude, frozen code
-     - 0.656 to 0.712 Vpp
-     - 0.717 to 0.751 Vpp
+     - 0.702 to 0.783 Vpp
+     - 0.754 to 0.779 Vpp
      - 0.5 to 0.9 Vpp
    * - Jitter, .noise estimate
-     - 0.432 to 0.437 ps
-     - 0.411 to 0.419 ps
+     - 0.437 to 0.446 ps
+     - 0.418 to 0.423 ps
      - <= 1 ps
    * - Power, both rails
-     - 0.280 to 0.299 mW
-     - 0.472 to 0.506 mW
+     - 0.296 to 0.324 mW
+     - 0.493 to 0.521 mW
      -
    * - Crystal drive, held in reset
-     - 53.0 to 55.3 uW
-     - 43.8 to 45.3 uW
+     - 53.2 to 55.7 uW
+     - 43.8 to 45.4 uW
      - <= 100 uW
    * - AMP_HI trip at XOUT
-     - 0.785 to 0.815 Vpp
-     - 0.853 to 0.872 Vpp
+     - 0.879 to 0.892 Vpp
+     - 0.872 to 0.875 Vpp
      -
    * - Duty cycle, XOUT 0.5 Vpp
      - 50.74 to 51.15 %
@@ -524,9 +576,9 @@ the CI run of section 6).
 ============================== ========= ========= ========= =========
 Jitter, .noise estimate         tt        ss_hot    ss_cold   ff_cold
 ============================== ========= ========= ========= =========
-Whole estimate                 0.458 ps  0.521 ps  0.433 ps  0.411 ps
-Noise at XOUT alone            0.336 ps  0.349 ps  0.295 ps  0.325 ps
-Buffer's share (rss remainder) 0.311 ps  0.387 ps  0.317 ps  0.252 ps
+Whole estimate                 0.470 ps  0.533 ps  0.438 ps  0.417 ps
+Noise at XOUT alone            0.354 ps  0.367 ps  0.304 ps  0.333 ps
+Buffer's share (rss remainder) 0.310 ps  0.386 ps  0.316 ps  0.252 ps
 ============================== ========= ========= ========= =========
 
 The spectra at tt are shown below (the calibrated bench's noise.dat_xout and
@@ -626,7 +678,7 @@ four corners, but moved the peak drive by up to 3.0, 5.1 and 7.2 %, so the
 run keeps ngspice's default and 2 ns (doc/cpu_time.rst).
 
 The model bench's figures at each corner are given below, from the run
-named in the table's last line. The fits and the transistor amplitude come
+named after the table. The fits and the transistor amplitude come
 from the bench's own simulations of the extracted core, DAC and buffer (the
 trips from the detector and comparators, which are schematics), and the
 power-up figures from the model.
@@ -818,8 +870,9 @@ power-up figures from the model.
      - 
      - model
 
-The run is ``signoff sim signoff/nevtal.toml model --corner
-tt,ss_hot,ss_cold,ff_cold -j 4`` on the sources of the CI run of section 6.
+The figures are those of the CI run of section 6; ``signoff sim
+signoff/nevtal.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 4`` on the
+same sources printed the same.
 
 The model's trips are compared below with the detector bench's 0.3 mV/us
 windows (``signoff sim signoff/nevtal.toml detector --corner
@@ -918,7 +971,9 @@ the first decision at 1.169 ms (code 23). Its motional current grew at
 0.06 % rms error), against 13.13 per ms (76.2 us) on the model at tt over the
 same span. The model reaches the flag later (1.39 ms), because it starts
 from the crystal's thermal amplitude alone, without the circuit's noise. The
-run took 6,661 s of CPU time on one core.
+run took 6,661 s of CPU time on one core. It ran before the comparators'
+ripple filters, which delay AMP_LO by a few microseconds against a 1 ms
+start, and it was not repeated after them.
 
 10. ESR range and reset held
 ----------------------------
@@ -956,12 +1011,14 @@ lay 10 to 21 % below the transistors at codes 6 to 8 here
 (doc/notes/model-fit-point.md).
 
 With RST_N held for 8 ms (model_reset_held of bench/records.toml), the
-amplitude settles at code 15 and the crystal drive is 53.5 uW at tt and
-57.8 uW at ss_cold on the model (0.869 and 0.845 Vpp), against the 100 uW
-limit; the transistors give 45.0 and 53.4 uW at code 15 (section 6). After
-the release, START meets AMP_LO high at once, and the drive in START peaks
-at 66.0 uW at tt and 81.2 uW at ss_cold. The code then froze at 11 and 10,
-10.92 and 12.92 ms after the release.
+amplitude settles at code 15 and the crystal drive is 44.3 uW at tt and
+50.1 uW at ss_cold on the model (0.790 and 0.786 Vpp), against the 100 uW
+limit; the transistors give 45.1 and 54.3 uW at code 15
+(section 6). After the release, START runs its 512 blanking cycles at code
+31 from that settled amplitude, and the drive peaks at 83.5 uW at tt and
+102.7 uW at ss_cold, where it stays above 100 uW for 92 us. The code then
+froze at 12 and 11, 6.68 and 5.61 ms after the release. The drive above
+100 uW is listed as open (reset_start_drive).
 
 11. Layout
 ----------
@@ -1122,12 +1179,15 @@ which the specification does not ask for, is listed in signoff/pending.
 - The bias, the load capacitors, the detector, the comparators and the top
   level are not drawn, and their wiring is still estimated.
 - The calibrated bench judges each trial by AMP_LO on its drive sweeps' up
-  ramps, where AMP_LO rises 15 to 25 % above its rise at the search's rate,
-  so it froze 13 at tt and 12 at ss_cold where a search at the crystal's
-  rate can keep a lower code, down to an amplitude just above the fall that
-  the search meets (calibrated_trial_judgement).
+  ramps, where AMP_LO rises 12 to 25 % above its rise at the search's rate,
+  so it froze 13, 15, 12 and 11 at tt, ss_hot, ss_cold and ff_cold, where a
+  search at the crystal's rate can keep a lower code, down to an amplitude
+  just above the fall that the search meets (calibrated_trial_judgement).
 - In the logic's testbench, a 1.8 ms envelope (a low-ESR crystal) searches
   two cases of four one code low, and the check period raises each, frozen
   at 8.89 and 11.91 ms (search_slow_envelope).
-- One whole CI run takes about 42 minutes on 8 cores, against the 30
-  minutes aimed at (doc/cpu_time.rst, ci_time).
+- With RST_N held for 8 ms, START's blanking at code 31 lifts the crystal
+  drive on the model to 102.7 uW at ss_cold for 92 us, above the crystal's
+  100 uW (section 10, reset_start_drive).
+- One whole CI run took 48.7 minutes on 8 cores, against the 30 minutes
+  aimed at (doc/cpu_time.rst, ci_time).

@@ -147,8 +147,9 @@ The findings are listed below.
        the source's gate and the source's bypass grew to 40 pF. Notes
        buffer-coupling-gain and buffer-reference-noise.
      - jitter row at every corner: 0.458, 0.521, 0.433 and 0.411 ps at tt,
-       ss_hot, ss_cold and ff_cold in the CI run, and 0.402 mW at tt against
-       0.433 mW before. The calibrated bench prints the estimate from the noise at XOUT
+       ss_hot, ss_cold and ff_cold in the CI run after that change, and
+       0.402 mW at tt against 0.433 mW before (0.470 to 0.533 ps in the
+       latest CI run, datasheet section 8). The calibrated bench prints the estimate from the noise at XOUT
        alone (jitter_xout_ps) and the whole (jitter_ps).
    * - 12
      - The detector bench runs in no configuration, and the AMP_LO trip that
@@ -161,7 +162,8 @@ The findings are listed below.
        the frozen amplitude's margin above the fall.
      - Project rows detector_gain (at least 0.7) and amp_lo_hysteresis (0.5
        to 3 %, slow ramp) at every corner. The slow ramp also showed one
-       extra AMP_LO pulse at a trip at every corner, listed as open.
+       extra AMP_LO pulse at a trip at every corner; that is finding 20,
+       and the slow ramp is now four 0.3 mV/us windows.
    * - 13
      - Extraction gives a device for every gate finger, so the core would go
        from 8 transistors to about 350 and the benches past their time.
@@ -245,9 +247,10 @@ The findings are listed below.
        code. The agreement compares a transistor run of its own at the
        frozen code, as twice XOUT's fundamental
        (doc/notes/model-fit-point.md).
-     - model_agreement at every corner (ROW19_AGREEMENT); the current error
+     - model_agreement at every corner (1.92 to 3.54 %); the current error
        printed at each fit code (at most 1.9 %); the model records at 15
-       and 25 ohm (datasheet section 10).
+       and 25 ohm, within 8.5 % of their own transistor runs (datasheet
+       section 10).
    * - 20
      - AMP_LO chatters at each trip of the detector bench's slow ramp, at
        every corner: the hysteresis, about 2 mV at VPK, lies below the
@@ -292,7 +295,15 @@ The findings are listed below.
      - A fresh clone's CI ran 39 to 42 minutes against the 30 aimed at; the
        planted detector fault alone reruns the model bench at four corners.
      - medium
-     - ROW22_FIX
+     - The power-up's step and hold were chosen by a measured comparison:
+       ngspice holds trtol at 1 beside XSPICE devices, and with it at 7
+       no step kept the peak drive within 1 %, so the step stays 2 ns;
+       three time constants of hold (1.6 ms) kept the steady amplitude
+       within 0.13 % of five. The trip triangles are placed from the hold
+       node, and the agreement's transistor run takes one sweep. The model
+       bench takes 7.5 to 7.8 minutes a corner with the machine full, and
+       the whole run 48.7 minutes (spec check 1867 s, faults 950 s), so
+       the aim is not met.
      - doc/cpu_time.rst; ci_time in signoff/pending until a clean run is
        within 30 minutes.
    * - 23
@@ -317,7 +328,7 @@ The findings are listed below.
        rise, a one-cycle glitch and a dip at the code step leave the full
        wait, and bit 0's early end freezes with the check period. Project
        row powerup_early (model, at most 10 ms) at every corner
-       (ROW24_POWERUP).
+       (5.63 to 7.62 ms).
    * - 25
      - A CLOAD change while frozen leaves the window with VALID high.
      - high

@@ -223,15 +223,13 @@ def steady_state(code, guess_pp, env, workdir, vddd, flag=True):
     """
     global VPP_PER_MA
     low, high = 0.8 * guess_pp, 1.3 * guess_pp
-    pooled = []
     rises = []
     sweeps = []
     for _ in range(ATTEMPTS):
         rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
                      env, workdir, vddd, sweeps)
-        pooled.append(rows)
         rises.append(trip(rows, 3))
-        table = np.concatenate(pooled)
+        table = np.concatenate([found for _, found in sweeps])
         table = table[np.argsort(table[:, 2])]
         rneg = table[:, 1]
         if np.all(rneg >= ESR):

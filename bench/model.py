@@ -401,13 +401,10 @@ def trip_windows(points, name, vmid, env, workdir):
 def threshold_time(middle, difference):
     """Time at which the hold node's mean first rises through a threshold on
     an up ramp, interpolated between windows, or None."""
-    above = difference >= 0
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    if rises.size == 0:
+    try:
+        return float(measure.crossings(middle, difference, 0.0)[0])
+    except ValueError:  # no rising crossing
         return None
-    k = rises[0]
-    share = -difference[k] / (difference[k + 1] - difference[k])
-    return float(middle[k] + share * (middle[k + 1] - middle[k]))
 
 
 def envelope_at(points, t):

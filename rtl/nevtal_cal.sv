@@ -29,6 +29,7 @@ module nevtal_cal (
     localparam logic [COUNT_WIDTH-1:0] SHORT_CYCLES    = 14'd16;
     localparam logic [COUNT_WIDTH-1:0] BEGIN_CYCLES    = 14'd20;
     localparam logic [COUNT_WIDTH-1:0] EARLY_CYCLES    = 14'd100;
+    localparam logic [COUNT_WIDTH-1:0] SETTLED_CYCLES  = 14'd64;
 
     // Bit 4's trial starts at the flag and is always kept at 50 ohm, so its
     // wait is about two envelope time constants of the core model at 50 ohm
@@ -161,7 +162,13 @@ module nevtal_cal (
                 // START keeps waiting after the timeout, so a late VDDA
                 // still calibrates
                 START: begin
-                    if (count >= blank_end && amp_lo) begin
+                    // START also ends on two successive high AMP_LO samples from
+                    // its 64th cycle on, to avoid driving an oscillation kept
+                    // through a long reset at full code for the whole blanking.
+                    // A restarting detector can flag for about 10 us, so earlier
+                    // samples and AMP_HI alone are not trusted.
+                    if ((count >= blank_end && amp_lo) ||
+                        (count >= SETTLED_CYCLES - 14'd1 && amp_lo && amp_lo_before)) begin
                         state     <= SEARCH;
                         count     <= '0;
                         code      <= FULL_CODE & ~5'b10000;

@@ -366,8 +366,8 @@ module tb_nevtal_cal;
             cycles(1);
             length++;
         end
-        check(length == 512 && CODE == 5'd15,
-              $sformatf("START left after %0d cycles at code %0d", length, CODE));
+        check(length == 64 && CODE == 5'd15,
+              $sformatf("START left after %0d cycles at code %0d, expected 64 and 15", length, CODE));
     endtask
 
     // Early decisions at full waits. Counted in CAL_CLK edges from the one
@@ -448,12 +448,23 @@ module tb_nevtal_cal;
         forced_lo = 1'b0;
     endtask
 
-    // Flag high only inside the blanking, then low: START must hold
+    // Flag high only inside the blanking, then low: START must hold. With
+    // full waits the flag is still high at START's 64th cycle, which ends it.
     task automatic case_blanking(input bit short);
         int blank = short ? 16 : 512;
+        int length = 0;
         restart_forced(1'b1, short);
-        cycles(blank - 6);
+        repeat (blank - 6) begin
+            cycles(1);
+            if (CODE == 5'd31) length++;
+        end
         forced_lo = 1'b0;
+        if (!short) begin
+            check(length == 64 && CODE == 5'd15 && !VALID,
+                  $sformatf("flag inside blanking (512): code 31 for %0d cycles, then %0d, expected 64 and 15",
+                            length, CODE));
+            return;
+        end
         cycles(2 * blank);
         check(CODE == 5'd31 && !VALID,
               $sformatf("flag inside blanking (%0d) left START, code %0d", blank, CODE));
@@ -463,6 +474,87 @@ module tb_nevtal_cal;
         cycles(4);
         check(CODE == 5'd15, $sformatf("flag after blanking, code %0d, expected 15", CODE));
         forced_lo = 1'b0;
+    endtask
+
+    // Long reset with the oscillation established. Counted in CAL_CLK edges
+    // from the release of RST_N, edges 1 and 2 pass the reset synchroniser,
+    // edge 3 sets code 31 and takes AMP_LO into the first stage, and the
+    // sequencer sees AMP_LO high from edge 5 and its previous sample high
+    // from edge 6. START's count reaches 63 at edge 67, so code 31 lasts
+    // exactly 64 cycles where the blanking alone gave 512.
+    task automatic case_start_established();
+        int release_length;
+        int length;
+
+        use_model = 1'b0;
+        follow_code = 1'b0;
+        forced_lo = 1'b1;
+        forced_hi = 1'b0;
+        apply_reset(1'b0);
+        cycles(5000);
+        check(CODE == 5'd15 && !VALID && !FAIL,
+              $sformatf("long reset: code %0d VALID %b FAIL %b, expected 15, 0 and 0", CODE, VALID, FAIL));
+        release_reset();
+
+        release_length = 0;
+        while (CODE != 5'd31 && release_length < 10) begin
+            cycles(1);
+            release_length++;
+        end
+        length = 0;
+        while (CODE == 5'd31 && length < 1000) begin
+            cycles(1);
+            length++;
+        end
+        $display("case  start  long reset, AMP_LO high at release         code 31 from edge %0d for %3d cycles (expected 3 and  64)  next %2d",
+                 release_length, length, CODE);
+        check(release_length == 3 && length == 64 && CODE == 5'd15 && !FAIL,
+              $sformatf("long reset: code 31 from edge %0d for %0d cycles, then %0d, expected 3, 64 and 15",
+                        release_length, length, CODE));
+        forced_lo = 1'b0;
+    endtask
+
+    // START at full waits with both flags low apart from pulses, counted in
+    // cycles after code 31 appeared (-1 for none). A pulse set after edge k
+    // reaches the sequencer from edge k + 3, whose count is k + 2, so two
+    // cycles of AMP_LO end START at edge k + 4 once k is 60 or more. START
+    // is watched for 600 cycles, past the blanking, and must then leave on
+    // the next flag.
+    task automatic case_start_pulses(input string label, input int lo_at, input int lo_for,
+                                     input int hi_at, input int hi_for, input int expected_length);
+        int    length;
+        string after;
+
+        restart_forced(1'b0, 1'b0);
+        length = 0;
+        while (CODE != 5'd31 && length < 10) begin
+            cycles(1);
+            length++;
+        end
+
+        length = 0;
+        while (CODE == 5'd31 && length < 600) begin
+            forced_lo = (lo_at >= 0 && length >= lo_at && length < lo_at + lo_for);
+            forced_hi = (hi_at >= 0 && length >= hi_at && length < hi_at + hi_for);
+            cycles(1);
+            length++;
+        end
+        forced_lo = 1'b0;
+        forced_hi = 1'b0;
+        if (CODE == 5'd31) after = "still in START";
+        else               after = $sformatf("next %2d", CODE);
+        $display("case  start  %-44s code 31 for %3d cycles (expected %3d)  %s",
+                 label, length, expected_length, after);
+        check(length == expected_length && !FAIL,
+              $sformatf("%s: code 31 for %0d cycles, expected %0d, FAIL %b", label, length, expected_length, FAIL));
+
+        // Past the blanking a single flag sample still ends START
+        if (CODE == 5'd31) begin
+            forced_lo = 1'b1;
+            cycles(3);
+            check(CODE == 5'd15, $sformatf("%s: flag after the pulses gave code %0d, expected 15", label, CODE));
+            forced_lo = 1'b0;
+        end
     endtask
 
     // Comparator outputs through the synchronisers
@@ -848,6 +940,14 @@ module tb_nevtal_cal;
         case_early_dip();
         case_blanking(1'b1);
         case_blanking(1'b0);
+        case_start_established();
+        case_start_pulses("AMP_HI pulse 10 at 20, AMP_LO low",             -1, 0,  20, 10, 600);
+        case_start_pulses("AMP_HI pulse 10 at 100, AMP_LO low",            -1, 0, 100, 10, 600);
+        case_start_pulses("AMP_LO pulse 2 at 5",                            5, 2,  -1,  0, 600);
+        case_start_pulses("AMP_LO pulse 2 at 59, last before cycle 64",    59, 2,  -1,  0, 600);
+        case_start_pulses("AMP_LO pulse 2 at 60, first at cycle 64",       60, 2,  -1,  0,  64);
+        case_start_pulses("AMP_LO pulse 1 at 100",                        100, 1,  -1,  0, 600);
+        case_start_pulses("AMP_LO pulse 2 at 100",                        100, 2,  -1,  0, 104);
         case_async_reset();
         case_watchdog_short();
         case_watchdog_top(30);

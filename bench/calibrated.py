@@ -4,35 +4,47 @@
 # ==============================================================================
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from nevtal import measure
+from nevtal import measure, search
 
 FREQ = 25e6
 ESR = 50.0
 WINDOW_CYCLES = 10
-SETTLE = 8e-6
+SETTLE = 7e-6
 RAMP = 12e-6
 SOFT = 4e-6
 STEP = 1.6e-9
 ATTEMPTS = 4
+FIRST_WINDOWS = 2
+
+# XOUT per mA of drive at full code over that of code 15, about 1.4 at tt,
+# and the ramp of the short sweep at full code
+FULL_GAIN  = 1.4
+START_RAMP = 4e-6
 
 # XOUT peak-to-peak per mA of drive, a first guess that each run refines
 VPP_PER_MA = 0.6
 
-# AMP_LO's fall at the search's rate, on the detector cells alone; rates in
-# volts peak-to-peak at XOUT per second
+# Trips at the search's rate on the detector cells alone; rates in volts
+# peak-to-peak at XOUT per second, gaps in volts of VPK less VTL
 HARMONICS     = 5
-DETECTOR_STEP = 2e-9
+DETECTOR_STEP = 3e-9
 SEARCH_RATE   = 300.0
-LOCATE_RATE   = 3e3
-APPROACH_RATE = 10e3
-HOLD          = 15e-6
-GUARD         = 30e-6
+MOVE_RATE     = 20e3
+HOLD_LEVELS   = (0.55, 0.635, 0.72, 0.80, 0.88)
+FIRST_HOLD    = 12e-6
+NEXT_HOLD     = 8e-6
+READ_SPAN     = 2e-6
+START_BELOW   = 0.005
+REST          = 20e-6
+RISE_GAP      = (-3.0e-3, 4.0e-3)
+FALL_GAP      = (-1.0e-3, -7.5e-3)
 
 
 class BenchError(Exception):
@@ -80,8 +92,8 @@ CHI   amp_hi 0 5f
 """
 
 
-def transient_deck(code, drive_start, drive_stop, data, env):
-    stop = SETTLE + RAMP
+def transient_deck(code, drive_start, drive_stop, data, env, ramp=RAMP):
+    stop = SETTLE + ramp
     return f"""\
 calibrated: code {code}, drive {drive_start * 1e3:.3f} to {drive_stop * 1e3:.3f} mA
 {circuit(code, **env)}
@@ -89,7 +101,7 @@ calibrated: code {code}, drive {drive_start * 1e3:.3f} to {drive_stop * 1e3:.3f}
 * The drive ramps up because the peak detector follows a rising amplitude at
 * once but a falling one only at its droop rate, which would hold AMP_LO high.
 .param ia={drive_start} ib={drive_stop}
-BDRV xout nd I = (ia + (ib-ia)*min(max((time-{SETTLE})/{RAMP},0),1))
+BDRV xout nd I = (ia + (ib-ia)*min(max((time-{SETTLE})/{ramp},0),1))
 + * min(time/{SOFT},1) * cos(2*pi*{FREQ}*time)
 VIS  nd xin 0
 
@@ -139,6 +151,13 @@ wrdata {data} onoise_spectrum
 # Simulation
 # ------------------------------------------------------------------------------
 
+def cpu_seconds():
+    """User and system time of this process and the simulations it ran."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in (
+        resource.getrusage(resource.RUSAGE_SELF),
+        resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def simulate(text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
@@ -155,13 +174,14 @@ def simulate(text, name, workdir):
     return log
 
 
-def sweep(code, drive_start, drive_stop, env, workdir, vddd, record=None):
+def sweep(code, drive_start, drive_stop, env, workdir, vddd, record=None,
+          ramp=RAMP):
     """Windows of one drive sweep; record, where given, collects the data
     file and the windows."""
-    name = f"code{code:02d}_{drive_start * 1e6:.0f}"
+    name = f"code{code:02d}_{drive_start * 1e6:.0f}_{drive_stop * 1e6:.0f}"
     data = workdir / f"{name}.dat"
-    simulate(transient_deck(code, drive_start, drive_stop, data.name, env),
-             name, workdir)
+    simulate(transient_deck(code, drive_start, drive_stop, data.name, env,
+                            ramp), name, workdir)
     rows = windows(data, vddd)
     if record is not None:
         record.append((data, rows))
@@ -178,7 +198,7 @@ def windows(data, vddd):
                                       "i(vddd)"])
     t = wave["time"]
     period = 1.0 / FREQ
-    starts = np.arange(SETTLE, SETTLE + RAMP - WINDOW_CYCLES * period,
+    starts = np.arange(SETTLE, t[-1] - WINDOW_CYCLES * period,
                        WINDOW_CYCLES * period)
     rows = []
     for start in starts:
@@ -207,28 +227,23 @@ def windows(data, vddd):
     return np.column_stack([rows[:, :8], measure.settled(rows[:, 3] > 0.5), rows[:, 8]])
 
 
-def trip(rows, column):
-    """XOUT peak-to-peak where a flag rises on the up ramp, or None."""
-    return measure.rise_level(rows[:, 2], rows[:, column] > 0.5)
-
-
-def steady_state(code, guess_pp, env, workdir, vddd, flag=True):
+def steady_state(code, guess_pp, env, workdir, vddd, reach=()):
     """Amplitude where the fundamental's negative resistance equals the ESR.
 
     Every window of every attempt at this code is pooled and sorted by
     amplitude, so a crossing that falls between two attempts is still found.
-    A crossing whose AMP_LO is undecided gets one more sweep that starts
-    below it, unless flag is False (the amplitude alone is wanted; AMP_LO's
-    state is then None where undecided).
+    The first sweep also reaches the drive currents in reach, so that a step
+    from another code's motional current lands inside it.
     """
     global VPP_PER_MA
     low, high = 0.8 * guess_pp, 1.3 * guess_pp
-    rises = []
+    for drive in reach:
+        low = min(low, 0.85 * drive * 1e3 * VPP_PER_MA)
+        high = max(high, 1.05 * drive * 1e3 * VPP_PER_MA)
     sweeps = []
     for _ in range(ATTEMPTS):
-        rows = sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3,
-                     env, workdir, vddd, sweeps)
-        rises.append(trip(rows, 3))
+        sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3, env,
+              workdir, vddd, sweeps)
         table = np.concatenate([found for _, found in sweeps])
         table = table[np.argsort(table[:, 2])]
         rneg = table[:, 1]
@@ -247,35 +262,41 @@ def steady_state(code, guess_pp, env, workdir, vddd, flag=True):
         share = (rneg[k] - ESR) / (rneg[k] - rneg[k + 1])
         point = table[k] + share * (table[k + 1] - table[k])
         VPP_PER_MA = point[2] / (point[7] * 1e3)
-        amp_lo = measure.flag_state(table[:, 2], table[:, 3] > 0.5,
-                                    table[:, 8] > 0.5, point[2])
-        if amp_lo is None and flag:
-            low, high = 0.8 * point[2], 1.1 * point[2]
-            continue
         return {
             "code": code,
             "xout_pp": float(point[2]),
             "xout_fundamental_pp": float(point[9]),
-            "amp_lo": amp_lo,
             "power_mw": float((point[5] * env["vdd"] + point[6] * vddd) * 1e3),
             "drive_a": float(point[7]),
             "drive_uw": float(point[7] ** 2 * ESR / 2 * 1e6),
-            "lo_trip": next((r for r in rises if r is not None), None),
-            "hi_trip": trip(rows, 4),
             "sweeps": sweeps,
         }
-    raise BenchError(f"code {code}: no steady state with a settled AMP_LO "
-                     f"within {ATTEMPTS} drive windows")
+    raise BenchError(f"code {code}: no steady state within {ATTEMPTS} drive "
+                     f"windows")
 
 
-def lo_rise(state, env, workdir, vddd):
-    """AMP_LO's rise at one code from its own up ramps, with one more ramp
-    from 0.7 of the steady drive where they missed it, or None."""
-    if state["lo_trip"] is not None:
-        return state["lo_trip"]
-    drive = state["drive_a"]
-    return trip(sweep(state["code"], 0.7 * drive, 1.05 * drive, env, workdir,
-                      vddd), 3)
+def code_sweep(code, sweeps, state=None):
+    """XOUT against the motional current over the windows of a code's
+    sweeps, with its steady state where one was found.
+
+    XOUT's mean still moves at the start of each ramp, which lifts the
+    peak-to-peak of its first windows by up to 2.4 %, so they are left out.
+    """
+    table = np.concatenate([found[FIRST_WINDOWS:] for _, found in sweeps])
+    steady = (state["xout_pp"], state["drive_a"]) if state else (None, None)
+    return search.CodeSweep(code, table[:, 7], table[:, 2], *steady)
+
+
+def extend(code, sweeps, drive, env, workdir, vddd):
+    """One more sweep of a code from the edge of its sweeps out past a drive
+    current that they miss."""
+    table = np.concatenate([found[FIRST_WINDOWS:] for _, found in sweeps])
+    reached = table[:, 7]
+    if drive < reached.min():
+        span = (0.9 * drive, 1.02 * reached.min())
+    else:
+        span = (0.98 * reached.max(), 1.1 * drive)
+    sweep(code, *span, env, workdir, vddd, sweeps)
 
 
 def xout_shape(state):
@@ -319,7 +340,7 @@ XCMP  vdda vddd 0 vbn vpk vtl vth amp_lo amp_hi wincomp
 """
 
 
-def detector_deck(mean, shape, schedule, data, env):
+def detector_deck(mean, shape, schedule, nodes, data, env):
     """Deck text of the bias, detector and comparator cells, wired as in
     design/nevtal.sp, with XOUT driven by a code's own waveform scaled to a
     peak-to-peak schedule."""
@@ -327,8 +348,8 @@ def detector_deck(mean, shape, schedule, data, env):
     terms = "\n".join(
         f"+ {'(' if k == 1 else '+'} {abs(c):.6e}*cos({k}*2*pi*{FREQ}*time"
         f" + ({np.angle(c):.6f}))" for k, c in enumerate(shape, start=1))
-    return detector_supplies("calibrated: AMP_LO fall at the search's rate",
-                             env) + DETECTOR_CELLS + f"""\
+    return detector_supplies("calibrated: AMP_LO and AMP_HI at the search's "
+                             "rate", env) + DETECTOR_CELLS + f"""\
 CWVB  vbn 0 40f
 CLO   amp_lo 0 15f
 CHI   amp_hi 0 15f
@@ -339,81 +360,149 @@ BXOUT xout 0 V = {mean:.6f} + pwl(time, {points}) *
 
 .control
 set num_threads=1
-save amp_lo
+save {' '.join(nodes)}
 tran {DETECTOR_STEP} {schedule[0][-1]:.6e} 0 {DETECTOR_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(amp_lo)
+wrdata {data} {' '.join(f'v({node})' for node in nodes)}
 .endc
 .end
 """
 
 
-def detector_fall(mean, shape, schedule, t_from, name, env, workdir):
-    """XOUT peak-to-peak at AMP_LO's first fall after t_from on the detector
-    cells, or None; raises if AMP_LO is low when the schedule starts to fall."""
+def detector_run(mean, shape, schedule, nodes, name, env, workdir):
     data = workdir / f"{name}.dat"
-    simulate(detector_deck(mean, shape, schedule, data.name, env), name,
-             workdir)
-    wave = measure.read_wrdata(data, ["v(amp_lo)"])
-    flag = wave["v(amp_lo)"]
-    held = schedule[0][2]
-    if np.interp(held, wave["time"], flag) < 0.5 * env["vddd"]:
-        raise BenchError(f"{name}: AMP_LO low at {schedule[1][2]:.4f} Vpp "
-                         f"before the fall")
-    return measure.level_at_fall(wave["time"], flag, 0.5 * env["vddd"],
-                                 t_from, *schedule)
+    schedule = (np.asarray(schedule[0]), np.asarray(schedule[1]))
+    simulate(detector_deck(mean, shape, schedule, nodes, data.name, env),
+             name, workdir)
+    return measure.read_wrdata(data, [f"v({node})" for node in nodes])
 
 
-def search_fall(state, env, workdir):
-    """AMP_LO's fall at one code for an envelope falling at the search's
-    rate, and the crest ratio of the code's waveform; the fall is None where
-    not found.
+# ------------------------------------------------------------------------------
+# Trips at the search's rate
+# ------------------------------------------------------------------------------
 
-    The search meets the fall at 0.02 to 0.3 mV/us at XOUT, while the core's
-    self-bias and the detector's coupling settle within microseconds, so the
-    core's waveform at each amplitude is its steady one. The detector cells
-    are therefore driven with the code's own waveform alone. Each run holds
-    the steady amplitude until AMP_LO has risen from rest behind the ripple
-    filters (about 8 us). A ramp at 3 mV/us locates the fall, which the
-    detector's lag puts a few per cent low there, and a second ramp crosses
-    the band above it at 0.3 mV/us. A fall within 30 us of the slow ramp's
-    start is not taken, because the detector needs that long to settle onto
-    the slow ramp.
+def static_levels(mean, shape, both, env, workdir):
+    """XOUT level at which the hold node's settled mean meets VTL (and with
+    both, VTH), and the slope of VPK less the threshold against the level
+    there, keyed "lo" and "hi".
+
+    The detector follows a changing envelope with a lag of a few
+    microseconds, which puts the level 24 mV high on a 20 mV/us up ramp at
+    tt, so the envelope is held at several levels instead and each is read
+    once settled.
+    """
+    holds = HOLD_LEVELS if both else HOLD_LEVELS[:3]
+    times, levels = [0.0, FIRST_HOLD], [holds[0]] * 2
+    for level in holds[1:]:
+        times += [times[-1] + (level - levels[-1]) / MOVE_RATE]
+        times += [times[-1] + NEXT_HOLD]
+        levels += [level, level]
+    nodes = ["vpk", "vtl", "vth"] if both else ["vpk", "vtl"]
+    wave = detector_run(mean, shape, (times, levels), nodes, "trips_levels",
+                        env, workdir)
+    found = {}
+    for key, node in zip(("lo", "hi"), nodes[1:]):
+        gap = np.array([
+            measure.harmonics(wave["time"], wave["v(vpk)"] - wave[f"v({node})"],
+                              FREQ, end - READ_SPAN, end, 1)[0]
+            for end in times[1::2]])
+        if not (gap[0] < 0 < gap[-1]) or np.any(np.diff(gap) <= 0):
+            raise BenchError(f"trips: VPK less {node.upper()} does not rise "
+                             f"through zero over {holds[0]} to {holds[-1]} Vpp "
+                             f"({', '.join(f'{1e3 * g:.2f}' for g in gap)} mV)")
+        k = int(np.nonzero(gap > 0)[0][0])
+        slope = (gap[k] - gap[k - 1]) / (holds[k] - holds[k - 1])
+        found[key] = (float(holds[k] - gap[k] / slope), float(slope))
+    return found
+
+
+def slow_windows(plan):
+    """Schedule that crosses each window of a plan, a list of (name, first
+    level, last level) in order, at the search's rate, and each window's
+    (start, stop) time.
+
+    The envelope starts below every window so that both flags start low,
+    and moves at 20 mV/us and rests 20 us before each window. After a fast
+    move the detector's bias settles over tens of microseconds at ss_cold,
+    and a 5 us rest put AMP_LO's rise 1.5 % high there.
+    """
+    floor = min(min(begin, end) for _, begin, end in plan) - START_BELOW
+    times, levels = [0.0, FIRST_HOLD], [floor, floor]
+    spans = {}
+    for name, begin, end in plan:
+        times += [times[-1] + abs(begin - levels[-1]) / MOVE_RATE]
+        times += [times[-1] + REST, times[-1] + REST + abs(end - begin) / SEARCH_RATE]
+        levels += [begin, begin, end]
+        spans[name] = (times[-2], times[-1])
+    times.append(times[-1] + 1e-6)
+    levels.append(levels[-1])
+    return (times, levels), spans
+
+
+def search_trips(state, env, workdir, both):
+    """AMP_LO's rise and fall at the search's rate on the detector cells,
+    driven by one code's own XOUT waveform, with AMP_HI's too where both is
+    set, and each flag's edge count across the windows.
+
+    The search meets the trips at 0.02 to 0.3 mV/us at XOUT, while the
+    core's self-bias and the detector's coupling settle within microseconds,
+    so the core's waveform at each amplitude is its steady one. A trip that
+    lies outside its window moves the window to the side where it was met,
+    twice as wide, for one more run.
     """
     mean, shape = xout_shape(state)
-    top = state["xout_pp"]
-    start = [0.0, 2e-6, HOLD]
-    rough = None
-    for depth in (0.75, 0.55):
-        low = depth * top
-        schedule = (np.array(start + [HOLD + (top - low) / LOCATE_RATE]),
-                    np.array([0.0, top, top, low]))
-        rough = detector_fall(mean, shape, schedule, HOLD, "fall_locate", env,
-                              workdir)
-        if rough is not None:
-            break
-    if rough is None:
-        return None, measure.crest_ratio(shape)
+    levels = static_levels(mean, shape, both, env, workdir)
+    flags = ("lo", "hi") if both else ("lo",)
+    order = ([("lo", "rise"), ("hi", "rise"), ("hi", "fall"), ("lo", "fall")]
+             if both else [("lo", "rise"), ("lo", "fall")])
+    gaps = {(flag, kind): RISE_GAP if kind == "rise" else FALL_GAP
+            for flag, kind in order}
+    threshold = 0.5 * env["vddd"]
+    for attempt in range(2):
+        plan = []
+        for key in order:
+            level, slope = levels[key[0]]
+            plan.append((key, *(level + gap / slope for gap in gaps[key])))
+        schedule, spans = slow_windows(plan)
+        name = f"trips{attempt}"
+        wave = detector_run(mean, shape, schedule,
+                            [f"amp_{flag}" for flag in flags], name, env, workdir)
+        t = wave["time"]
+        found = {"crest": measure.crest_ratio(shape),
+                 "level": levels["lo"][0]}
+        missed = []
+        for flag in flags:
+            trace = wave[f"v(amp_{flag})"]
+            found[f"{flag}_edges"] = 0
+            for kind, rising in (("rise", True), ("fall", False)):
+                try:
+                    edges = measure.crossings(t, trace, threshold, rising=rising)
+                except ValueError:
+                    edges = np.array([])
+                found[f"{flag}_edges"] += int(np.sum(edges >= FIRST_HOLD))
+                begin, end = spans[(flag, kind)]
+                inside = edges[(edges >= begin) & (edges <= end)]
+                if inside.size:
+                    found[f"{flag}_{kind}"] = float(np.interp(inside[0], *schedule))
+                    continue
 
-    band = (1.005, 1.07)
-    for attempt in range(3):
-        upper = min(band[1] * rough, top)
-        lower = band[0] * rough
-        if upper <= lower:
-            break
-        slow = HOLD + (top - upper) / APPROACH_RATE
-        schedule = (np.array(start + [slow, slow + (upper - lower) / SEARCH_RATE]),
-                    np.array([0.0, top, top, upper, lower]))
-        name = f"fall_search{attempt}"
-        early = detector_fall(mean, shape, schedule, HOLD, name, env, workdir)
-        if early is None:
-            band = (band[0] - 0.03, band[0] + 0.01)
-        elif early > upper - GUARD * SEARCH_RATE:
-            band = (band[1] - 0.03, band[1] + 0.05)
-        else:
-            return early, measure.crest_ratio(shape)
-    return None, measure.crest_ratio(shape)
+                # A flag already switched when its window began was met below
+                # a rise window or above a fall window
+                missed.append(f"AMP_{flag.upper()} {kind}")
+                gap = gaps[(flag, kind)]
+                width = 2 * abs(gap[1] - gap[0])
+                high = np.interp(begin, t, trace) > threshold
+                early = high if rising else not high
+                direction = 1 if rising else -1
+                gaps[(flag, kind)] = ((gap[0] - direction * width, gap[0]) if early
+                                      else (gap[1], gap[1] + direction * width))
+        if not missed:
+            return found
+        print(f"calibrated: {name}: {', '.join(missed)} outside its slow "
+              f"window, moved", file=sys.stderr)
+    raise BenchError(f"trips: {', '.join(missed)} not found in the moved slow "
+                     f"windows")
 
 
 def guess(results, code):
@@ -423,7 +512,7 @@ def guess(results, code):
     over the corners, so the power is taken from the last two codes run
     (results holds the codes in the order they were run).
     """
-    runs = list(results.values())
+    runs = [run for run in results.values() if "xout_pp" in run]
     if not runs:
         return 0.75 * (code / 15)
     last = runs[-1]
@@ -447,63 +536,96 @@ def main():
     vddd = float(setting("SIGNOFF_VDDD"))
     env = {"root": root, "header": setting("SIGNOFF_HEADER"),
            "netlist": setting("SIGNOFF_NETLIST"), "vdd": vdd, "vddd": vddd}
-    diagnostics = not os.environ.get("SIGNOFF_SEED")
+    nominal = not os.environ.get("SIGNOFF_SEED")
 
     results = {}
+    swept = {}
 
-    def run(code):
-        results[code] = steady_state(code, guess(results, code), env, workdir,
-                                     vddd)
-        return results[code]
+    def sweep_of(code, drive=None, level=None):
+        """A code's sweeps, run or extended until they reach a drive current
+        and an XOUT level."""
+        if code not in swept:
+            if code == search.FULL_CODE:
+                # START's flag: XOUT near the rise at full code, from a short
+                # ramp, with no steady state
+                drive = level / (FULL_GAIN * VPP_PER_MA) * 1e-3
+                swept[code] = []
+                sweep(code, 0.85 * drive, 1.15 * drive, env, workdir, vddd,
+                      swept[code], START_RAMP)
+            else:
+                reach = () if drive is None else (drive,)
+                results[code] = steady_state(code, guess(results, code), env,
+                                             workdir, vddd, reach)
+                swept[code] = results[code]["sweeps"]
+        for _ in range(ATTEMPTS):
+            found = code_sweep(code, swept[code], results.get(code))
+            if level is not None and not found.covers_level(level):
+                ratio = (found.xout / found.drive)[0 if level < found.xout[0] else -1]
+                extend(code, swept[code], level / ratio, env, workdir, vddd)
+            elif drive is not None and not found.covers_drive(drive):
+                extend(code, swept[code], drive, env, workdir, vddd)
+            else:
+                return found
+        raise BenchError(f"code {code}: sweeps do not reach the motional "
+                         f"current or level asked for after {ATTEMPTS} runs")
 
-    result = 31
-    for bit in range(4, -1, -1):
-        trial = result & ~(1 << bit)
-        if trial == 0:
-            continue
-        state = run(trial)
-        print(f"trial_{bit} = {trial}")
-        print(f"trial_{bit}_xout_pp = {state['xout_pp']:.4f}")
-        if state["amp_lo"]:
-            result = trial
+    # Trips on the first trial code's waveform, which lies within a few codes
+    # of every result. Its sweep reaches down to where the step from START's
+    # flag lands, 0.51 to 0.63 of its steady amplitude at tt and ss_cold.
+    first = search.FULL_CODE & ~(1 << (search.BITS - 1))
+    sweep_of(first, drive=0.45 * guess(results, first) / VPP_PER_MA * 1e-3)
+    trips = search_trips(results[first], env, workdir, both=nominal)
+    rise, fall = trips["lo_rise"], trips["lo_fall"]
+    print(f"amp_lo_rise_search_pp = {rise:.4f}")
+    print(f"amp_lo_fall_search_pp = {fall:.4f}")
+    print(f"vpk_meets_vtl_pp = {trips['level']:.4f}")
+    print(f"xout_crest_ratio = {trips['crest']:.4f}")
+    if nominal:
+        print(f"amp_hi_rise_search_pp = {trips['hi_rise']:.4f}")
+        print(f"amp_hi_fall_search_pp = {trips['hi_fall']:.4f}")
+        print(f"lo_hysteresis_slow_pct = {100 * (rise / fall - 1):.3f}")
+        print(f"hi_hysteresis_slow_pct = "
+              f"{100 * (trips['hi_rise'] / trips['hi_fall'] - 1):.3f}")
+        print(f"lo_edges_slow = {trips['lo_edges']}")
+        print(f"hi_edges_slow = {trips['hi_edges']}")
 
-    if result not in results:
-        run(result)
+    # The logic's search and check period, judged on the sweeps
+    found = search.search(sweep_of, rise, fall)
+    print(f"start_drive_ua = {found.start_drive * 1e6:.2f}")
+    for step in found.steps:
+        print(f"calibrated: {step.stage:8s} code {step.code:2d}  after the step "
+              f"{step.step_pp:.4f} Vpp  steady {step.steady_pp:.4f} Vpp  "
+              f"trip {step.trip or 'none':4s}  AMP_LO {'high' if step.amp_lo else 'low '}  "
+              f"{'kept' if step.kept else 'set again'}")
+    for bit, step in zip(range(search.BITS - 1, -1, -1), found.steps):
+        print(f"trial_{bit} = {step.code}")
+        print(f"trial_{bit}_xout_pp = {step.steady_pp:.4f}")
+    print(f"searched_code = {found.searched}")
+    print(f"check_raises = {found.final - found.searched}")
+    if not found.amp_lo:
+        print(f"calibrated: AMP_LO still low at code {found.final} after the "
+              f"check period's raises", file=sys.stderr)
+    result = found.final
     frozen = results[result]
+    print(f"amp_lo_margin_search_pct = "
+          f"{100 * (frozen['xout_pp'] / fall - 1):.2f}")
+    if nominal:
+        for code in sorted(results):
+            print(f"xout_pp_code_{code} = {results[code]['xout_pp']:.4f}")
 
-    if diagnostics:
-        for neighbour, label in ((result - 1, "below"), (result + 1, "above")):
-            if 1 <= neighbour <= 31:
-                if neighbour not in results:
-                    run(neighbour)
-                print(f"xout_pp_code_{label} = "
-                      f"{results[neighbour]['xout_pp']:.4f}")
+    # RESET holds code 15, so its steady state is the drive while reset is held
+    print(f"drive_reset_uw = {results[15]['drive_uw']:.2f}")
+    print(f"drive_uw = {frozen['drive_uw']:.2f}")
+    print(f"code = {result}")
+    print(f"xout_pp = {frozen['xout_pp']:.4f}")
+    print(f"power_mw = {frozen['power_mw']:.4f}")
 
-        # AMP_LO's rise on the frozen code's own up ramps
-        rise = lo_rise(frozen, env, workdir, vddd)
-        if rise is None:
-            print("calibrated: AMP_LO rise not seen from 0.7 of the steady "
-                  "drive", file=sys.stderr)
-        else:
-            print(f"amp_lo_rise_pp = {rise:.4f}")
+    jitter(result, env, workdir)
+    return 0
 
-        # The fall that the search meets, and the frozen amplitude's margin
-        # above it
-        fall, crest = search_fall(frozen, env, workdir)
-        print(f"xout_crest_ratio = {crest:.4f}")
-        if fall is None:
-            print("calibrated: AMP_LO fall at the search's rate not found",
-                  file=sys.stderr)
-        else:
-            print(f"amp_lo_fall_search_pp = {fall:.4f}")
-            print(f"amp_lo_margin_search_pct = "
-                  f"{100 * (frozen['xout_pp'] / fall - 1):.2f}")
 
-    found = [s["hi_trip"] for s in results.values() if s["hi_trip"] is not None]
-    if found:
-        print(f"amp_hi_trip_pp = {found[0]:.4f}")
-
-    simulate(noise_deck(result, "noise.dat", env), "noise", workdir)
+def jitter(code, env, workdir):
+    simulate(noise_deck(code, "noise.dat", env), "noise", workdir)
     log = (workdir / "noise.log").read_text()
     gain = None
     for line in log.splitlines():
@@ -517,24 +639,17 @@ def main():
     jitter_xout = measure.jitter_rms(spectrum["time"],
                                      spectrum["onoise_spectrum"], slope)
     spectrum = measure.read_wrdata(workdir / "noise.dat", ["onoise_spectrum"])
-    jitter = measure.jitter_rms(spectrum["time"], spectrum["onoise_spectrum"],
-                                slope * gain)
+    total = measure.jitter_rms(spectrum["time"], spectrum["onoise_spectrum"],
+                               slope * gain)
     print(f"gain_stage = {gain:.4f}")
     print(f"jitter_xout_ps = {jitter_xout * 1e12:.4f}")
-
-    # RESET holds code 15, so its steady state is the drive while reset is held
-    print(f"drive_reset_uw = {results[15]['drive_uw']:.2f}")
-    print(f"drive_uw = {frozen['drive_uw']:.2f}")
-    print(f"code = {result}")
-    print(f"xout_pp = {frozen['xout_pp']:.4f}")
-    print(f"power_mw = {frozen['power_mw']:.4f}")
-    print(f"jitter_ps = {jitter * 1e12:.4f}")
-    return 0
+    print(f"jitter_ps = {total * 1e12:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        main()
     except (BenchError, ValueError) as error:
         print(f"calibrated: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.0f}")

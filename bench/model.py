@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import calibrated                                   # noqa: E402
-from calibrated import BenchError, setting, simulate  # noqa: E402
+from calibrated import BenchError, cpu_seconds, setting, simulate  # noqa: E402
 from nevtal import corefit, measure                 # noqa: E402
 
 FREQ = 25e6
@@ -865,8 +865,7 @@ def main():
     # Both amplitudes are twice XOUT's fundamental: the transistors' XOUT
     # clips near VSS, so its peak-to-peak runs about 5 % above that, and the
     # model's probe takes the rms of a near sine.
-    run = calibrated.steady_state(final, max(steady, 0.3), env, workdir, vddd,
-                                  flag=False)
+    run = calibrated.steady_state(final, max(steady, 0.3), env, workdir, vddd)
     transistor = run["xout_fundamental_pp"]
     print(f"transistor_xout_pp = {run['xout_pp']:.4f}")
     print(f"transistor_fundamental_pp = {transistor:.4f}")
@@ -877,7 +876,8 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        main()
     except (BenchError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_s = {cpu_seconds():.0f}")

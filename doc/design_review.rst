@@ -5,7 +5,7 @@
 Design review
 =============
 
-The plan was reviewed by hand before any circuit was drawn. Findings 1 to 10
+The plan was reviewed by reading before any circuit was drawn. Findings 1 to 10
 come from the first review of the architecture (Design review of the
 architecture, sections 1 to 10). Cases R2-1 to R2-3 come from a second review
 of the plan and the specification, also by reading. Findings 11 to 18 come

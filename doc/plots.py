@@ -202,19 +202,15 @@ def transistor_points(folder):
     path = folder / "command.log"
     values = log_values(path)
     points = {}
-    for bit in range(5):
-        if f"trial_{bit}" in values:
-            code = int(values[f"trial_{bit}"])
-            points[code] = value(values, f"trial_{bit}_xout_pp", path)
+    for name, pp in values.items():
+        match = re.fullmatch(r"xout_pp_code_(\d+)", name)
+        if match:
+            points[int(match.group(1))] = pp
     if not points:
-        raise PlotError(f"{relative(path)}: no trial_N lines")
+        raise PlotError(f"{relative(path)}: no xout_pp_code_N lines")
     frozen = int(value(values, "code", path))
     points[frozen] = value(values, "xout_pp", path)
-    for label, step in (("below", -1), ("above", 1)):
-        name = f"xout_pp_code_{label}"
-        if name in values:
-            points[frozen + step] = values[name]
-    return points, frozen, value(values, "amp_lo_rise_pp", path)
+    return points, frozen, value(values, "amp_lo_rise_search_pp", path)
 
 
 def model_points(folder):
@@ -239,7 +235,7 @@ def amplitude_plot(cal_folder, model_folder):
     axes.axhspan(*WINDOW, color="tab:green", alpha=0.12,
                  label=f"window {WINDOW[0]} to {WINDOW[1]} Vpp")
     axes.axhline(trip, color="tab:red", linewidth=0.8, linestyle="--",
-                 label=f"AMP_LO rise, transistors ({trip:.3f} Vpp)")
+                 label=f"AMP_LO rise at 0.3 mV/us, detector ({trip:.3f} Vpp)")
     axes.axhline(model_trip, color="tab:orange", linewidth=0.8, linestyle=":",
                  label=f"AMP_LO rise, model ({model_trip:.3f} Vpp)")
     codes = sorted(model)

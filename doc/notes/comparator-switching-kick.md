@@ -1,6 +1,6 @@
 # Comparator kick behind the ripple filters
 
-**Seen.** With the three ripple filters in place and nothing else changed, AMP_LO still gave 4 edges at tt on the detector bench's former slow ramp (0.67 mV/us at XOUT, a copy of the bench run by hand with the filtered wincomp netlist). The extra pulses were now 6 and 15 ns long, all within 20 ns of the fall, while VPKF carried 17 uV pp of ripple against 4.3 mV pp on VPK. A short deck then drove the comparators alone: the bias cell, the detector's ladder and replicas, and VPK from a replica follower whose gate is ramped 8 to 16 mV across the threshold without a carrier. Each of the seven corners and crossings was run for AMP_LO and AMP_HI, at 0.03 and 0.11 mV/us at the gate (about 0.06 and 0.22 mV/us at XOUT), 28 cases. The unfiltered comparator gave 2 edges. With the filters AMP_LO gave 4 at ss_cold at both rates, and with the bench's eight bare diodes in place of the bias cell it gave 6 at tt.
+**Seen.** With the three ripple filters in place and nothing else changed, AMP_LO still gave 4 edges at tt on the detector bench's former slow ramp (0.67 mV/us at XOUT, a copy of the bench's deck run outside the bench with the filtered wincomp netlist). The extra pulses were now 6 and 15 ns long, all within 20 ns of the fall, while VPKF carried 17 uV pp of ripple against 4.3 mV pp on VPK. A short deck then drove the comparators alone: the bias cell, the detector's ladder and replicas, and VPK from a replica follower whose gate is ramped 8 to 16 mV across the threshold without a carrier. Each of the seven corners and crossings was run for AMP_LO and AMP_HI, at 0.03 and 0.11 mV/us at the gate (about 0.06 and 0.22 mV/us at XOUT), 28 cases. The unfiltered comparator gave 2 edges. With the filters AMP_LO gave 4 at ss_cold at both rates, and with the bench's eight bare diodes in place of the bias cell it gave 6 at tt.
 
 **Cause.** Near a slow trip the first stage moves by microvolts, so LOUT2 crosses the inverter slowly and the output chain switches before the hysteresis has acted. Three kicks then pull the first stage back for about 100 ns:
 

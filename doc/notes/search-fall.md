@@ -2,7 +2,7 @@
 
 **Seen.** The search bench read AMP_LO's fall at the frozen code 8 % below the detector bench's static fall at tt and 21 % below it at ss_cold: 0.583 against 0.635 Vpp and 0.445 against 0.562 Vpp (`signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0`, and the same at ss_cold; core, DAC and buffer extracted, the other blocks schematic). Its rise, taken from the same code's up ramps, lay high by a similar amount: 0.701 against 0.647 Vpp and 0.651 against 0.572 Vpp.
 
-**Cause.** The speed of the bench's down ramp, which falls by about 0.2 Vpp in 12 us. The decks of those two runs were copied and rerun by hand at code 11 with the drive held until XOUT had settled and then ramped down at other rates. The fall rises towards the static one as the ramp slows:
+**Cause.** The speed of the bench's down ramp, which falls by about 0.2 Vpp in 12 us. Copies of the decks of those two runs were run outside the bench at code 11 with the drive held until XOUT had settled and then ramped down at other rates. The fall rises towards the static one as the ramp slows:
 
 | Corner  | Ramp at XOUT       | Step   | Fall       |
 |---------|--------------------|--------|------------|

@@ -16,7 +16,7 @@ from nevtal import measure, search
 FREQ = 25e6
 ESR = 50.0
 WINDOW_CYCLES = 10
-SETTLE = 7e-6
+SETTLE = 8e-6
 RAMP = 12e-6
 SOFT = 4e-6
 STEP = 1.6e-9
@@ -238,8 +238,12 @@ def steady_state(code, guess_pp, env, workdir, vddd, reach=()):
     global VPP_PER_MA
     low, high = 0.8 * guess_pp, 1.3 * guess_pp
     for drive in reach:
-        low = min(low, 0.85 * drive * 1e3 * VPP_PER_MA)
-        high = max(high, 1.05 * drive * 1e3 * VPP_PER_MA)
+        level = drive * 1e3 * VPP_PER_MA
+        high = max(high, 1.05 * level)
+
+        # the first windows of a ramp are left out of the judgement's table
+        share = (FIRST_WINDOWS + 0.5) * WINDOW_CYCLES / FREQ / RAMP
+        low = min(low, (0.95 * level - share * high) / (1 - share))
     sweeps = []
     for _ in range(ATTEMPTS):
         sweep(code, low / VPP_PER_MA * 1e-3, high / VPP_PER_MA * 1e-3, env,
@@ -550,7 +554,7 @@ def main():
                 # ramp, with no steady state
                 drive = level / (FULL_GAIN * VPP_PER_MA) * 1e-3
                 swept[code] = []
-                sweep(code, 0.85 * drive, 1.15 * drive, env, workdir, vddd,
+                sweep(code, 0.75 * drive, 1.2 * drive, env, workdir, vddd,
                       swept[code], START_RAMP)
             else:
                 reach = () if drive is None else (drive,)
@@ -593,15 +597,20 @@ def main():
     found = search.search(sweep_of, rise, fall)
     print(f"start_drive_ua = {found.start_drive * 1e6:.2f}")
     for step in found.steps:
+        if step.stage.startswith("bit"):
+            outcome = "kept" if step.kept else "set again"
+        else:
+            outcome = "held" if step.kept else "raised"
         print(f"calibrated: {step.stage:8s} code {step.code:2d}  after the step "
               f"{step.step_pp:.4f} Vpp  steady {step.steady_pp:.4f} Vpp  "
               f"trip {step.trip or 'none':4s}  AMP_LO {'high' if step.amp_lo else 'low '}  "
-              f"{'kept' if step.kept else 'set again'}")
+              f"{outcome}")
     for bit, step in zip(range(search.BITS - 1, -1, -1), found.steps):
         print(f"trial_{bit} = {step.code}")
         print(f"trial_{bit}_xout_pp = {step.steady_pp:.4f}")
     print(f"searched_code = {found.searched}")
     print(f"check_raises = {found.final - found.searched}")
+    print(f"amp_lo_held = {int(found.amp_lo)}")
     if not found.amp_lo:
         print(f"calibrated: AMP_LO still low at code {found.final} after the "
               f"check period's raises", file=sys.stderr)

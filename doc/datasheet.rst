@@ -991,34 +991,33 @@ still a sweep of its own.
 ======= ======= ========= ====== =========== =========== ======= ===========
 ESR     Corner  frozen_ms Code   Model       Transistors Error   Peak drive
 ======= ======= ========= ====== =========== =========== ======= ===========
-15 ohm  tt      8.54      4      0.666 Vpp   0.664 Vpp   0.3 %   23.6 uW
-15 ohm  ss_cold 10.06     4      0.711 Vpp   0.724 Vpp   1.9 %   30.8 uW
-25 ohm  tt      7.58      7      0.706 Vpp   0.720 Vpp   1.9 %   33.3 uW
-25 ohm  ss_cold 7.89      6      0.621 Vpp   0.678 Vpp   8.5 %   39.8 uW
-50 ohm  tt      7.28      12     0.691 Vpp   0.716 Vpp   3.5 %   42.3 uW
-50 ohm  ss_cold 6.14      11     0.605 Vpp   0.627 Vpp   3.5 %   42.9 uW
+15 ohm  tt      8.51      4      0.665 Vpp   0.666 Vpp   0.2 %   23.6 uW
+15 ohm  ss_cold 10.05     4      0.710 Vpp   0.745 Vpp   4.8 %   30.8 uW
+25 ohm  tt      7.59      7      0.706 Vpp   0.721 Vpp   2.0 %   33.3 uW
+25 ohm  ss_cold 7.89      6      0.621 Vpp   0.687 Vpp   9.7 %   39.8 uW
+50 ohm  tt      7.27      12     0.691 Vpp   0.715 Vpp   3.4 %   42.3 uW
 ======= ======= ========= ====== =========== =========== ======= ===========
 
-The runs are ``make model-records JOBS=4`` and, at 50 ohm, the model bench
-run of section 9, on the same sources. Every run froze within 10.1 ms, and
-every steady amplitude lies in the 0.5 to 0.9 Vpp window on both the model
-and the transistors (0.673 to 0.737 Vpp peak-to-peak on the transistors
-below 50 ohm). The model lies within the 10 % of the agreement row at every
-ESR, so the ESR range below 50 ohm is no longer open. Its current error at
-the fit codes grows to 4.8 % at 25 ohm and code 4, where the fit reaches
-further past the crossing. Before the law gained its NMOS term, the model
-lay 10 to 21 % below the transistors at codes 6 to 8 here
+The runs below 50 ohm are ``make model-records JOBS=2``, on the sources with
+START's early end and the 7 us settling of the search's sweeps; the 50 ohm
+run at tt is ``signoff sim signoff/nevtal.toml model --corner tt`` on the same
+sources (its other corners are in section 9). Every run froze within
+10.1 ms, and every steady amplitude lies in the 0.5 to 0.9 Vpp window on both
+the model and the transistors. The model lies within the 10 % of the
+agreement row at every ESR, but at 25 ohm and ss_cold only by 0.3 %, against
+8.5 % before the sweeps' settling time was cut from 8 to 7 us (the
+transistor run's crossing moved up by 1.3 %). The model lay 10 to 21 % below
+the transistors at codes 6 to 8 here before the law gained its NMOS term
 (doc/notes/model-fit-point.md).
 
 With RST_N held for 8 ms (model_reset_held of bench/records.toml), the
 amplitude settles at code 15 and the crystal drive is 44.3 uW at tt and
-50.1 uW at ss_cold on the model (0.790 and 0.786 Vpp), against the 100 uW
-limit; the transistors give 45.1 and 54.3 uW at code 15
-(section 6). After the release, START runs its 512 blanking cycles at code
-31 from that settled amplitude, and the drive peaks at 83.5 uW at tt and
-102.7 uW at ss_cold, where it stays above 100 uW for 92 us. The code then
-froze at 12 and 11, 6.68 and 5.61 ms after the release. The drive above
-100 uW is listed as open (reset_start_drive).
+50.1 uW at ss_cold on the model, against the 100 uW limit. After the
+release, START now ends on AMP_LO high on two successive samples once it has
+run 64 cycles, instead of running its 512 blanking cycles at code 31 from
+that settled amplitude. The drive then peaks at 55.1 uW at tt and 61.7 uW at
+ss_cold (row reset_held_drive, met at both), against 83.5 and 102.7 uW
+with the full blanking, and the code froze at 12 and 11.
 
 11. Layout
 ----------

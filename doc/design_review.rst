@@ -12,7 +12,9 @@ of the plan and the specification, also by reading. Findings 11 to 18 come
 from the review of the first cut and of the plan for the layouts, the model
 and the logic (Design review of the architecture, sections 11 to 18), and
 findings 19 to 27 from the review of the model, the drawn blocks and the
-plan beyond the specification (sections 19 to 27). Each row gives the failing
+plan beyond the specification (sections 19 to 27), and findings 28 to 34
+from the review of the CI run that met every locked row, and of the plan for
+the modes and the remaining drawn blocks (sections 28 to 34). Each row gives the failing
 case, its severity, the fix taken and the test or run that covers it. A
 figure quoted here names the run that made it; every such run is on the
 schematic at the typical corner unless stated.
@@ -348,3 +350,84 @@ The findings are listed below.
      - amp_lo_hysteresis at every corner (1.63 to 2.45 % at XOUT at tt,
        ss_hot, ss_cold and ff_cold, detector bench) and the edge-count
        rows.
+   * - 28
+     - The search bench judged each trial on its drive sweep's 12 us up
+       ramp, where AMP_LO rose 12 to 25 % above its rise at the search's
+       rate, so it froze 13, 15, 12 and 11 at tt, ss_hot, ss_cold and
+       ff_cold where the logic on the model froze 12, 12, 11 and 11.
+     - high
+     - Each trial is judged as the logic meets it (nevtal/search.py): XOUT
+       steps at once to the trial code's sweep at the motional current on
+       which the code before ended (for bit 4, code 31's sweep where AMP_LO
+       rose in START), AMP_LO's state is carried over, and the envelope then
+       meets the rise going up or the fall going down on its way to the
+       code's steady amplitude. Both trips come from the bench's own slow
+       windows on the detector cells, at 0.3 mV/us, driven by code 15's own
+       XOUT waveform (doc/notes/search-trip-windows.md).
+     - pytest cases of the judgement on synthetic sweeps
+       (tests/test_search.py): a step that dips below the fall and one that
+       does not, an early end that steps from the fall, and garbled or
+       missing sweeps, which fail. The search bench prints each trial at
+       every corner and sample; its final code stands beside the model's in
+       the datasheet (section 6).
+   * - 29
+     - After an 8 ms reset at code 15, START's 512 blanking cycles at code 31
+       drove the crystal to 102.7 uW for 92 us at ss_cold on the model.
+     - medium
+     - START also ends from its 64th cycle on AMP_LO high on two successive
+       synchronised samples, never on AMP_HI.
+     - Icarus cases (rtl bench): a long reset with AMP_LO high leaves START
+       after exactly 64 cycles, and AMP_HI pulses, AMP_LO pulses before
+       cycle 64 and a single AMP_LO sample after it do not end START.
+       ``make model-records``: peak drive with reset held 55.14 uW at tt and
+       61.68 uW at ss_cold (row reset_held_drive of bench/records.toml). The
+       cold power-up rows (powerup, powerup_early) at every corner in CI.
+   * - 30
+     - CI took 258 CPU minutes and 48.7 minutes on 8 cores against 200 and
+       30, and the planned modes would add 70 to 130 CPU minutes.
+     - high
+     - The planted detector fault reruns a model row at tt alone
+       (powerup_typical). The detector bench's slow windows moved into the
+       search bench, which already crosses the trips at the search's rate.
+       The search's sweep length, step and windows were measured against
+       their figures (doc/cpu_time.rst): only a 7 us settling time, 1 us
+       shorter, kept every figure within 1 %. The detector cells run at
+       3 ns steps, which moved no trip by more than 0.003 %.
+     - doc/cpu_time.rst from the CI run; ci_time in signoff/pending while
+       the run exceeds either bound.
+   * - 31
+     - The top level cannot pass LVS while design/nevtal.sp holds the wire
+       loads.
+     - high
+     - Not covered yet: the top level and the remaining blocks are not
+       drawn.
+     - None yet.
+   * - 32
+     - The planted detector fault would not be caught once pkdet is drawn,
+       because the patch edits only the schematic.
+     - high
+     - Not covered yet: pkdet is not drawn.
+     - None yet.
+   * - 33
+     - An exit of START on AMP_HI alone could take a restarting detector's
+       glitch for an amplitude.
+     - medium
+     - START's early exit needs at least 64 cycles and AMP_LO high on two
+       successive samples; AMP_HI plays no part in START. Re-arming BLANK
+       belongs to the enable mode, which is not built.
+     - Icarus cases with AMP_HI and AMP_LO pulses in START's first 64
+       cycles (rtl bench). The EN-rise transient is not run yet: the enable
+       mode is not built.
+   * - 34
+     - The search bench stopped at the fifth trial, where the logic's check
+       period can still raise a code inside AMP_LO's hysteresis band.
+     - medium
+     - After the fifth trial the bench applies the check period: with
+       AMP_LO's carried state low and the code's steady amplitude below the
+       rise, the code rises by one, at most twice, and the locked rows are
+       measured at the final code. The bench prints the code after the
+       trials (searched_code) and the final code.
+     - pytest cases (tests/test_search.py): a code inside the band raised
+       once to the next code, and a band over five codes that stops after
+       two raises with AMP_LO low. The search bench's printed trials at
+       every corner and sample.

@@ -187,7 +187,7 @@ def search(sweep_of, rise, fall):
             _, amp_lo, trip = judge(amp_lo, step_pp, steady_pp, rise, fall)
             stage = "frozen" if raises == 0 else f"raise {raises}"
             result.steps.append(Step(stage, target, step_pp, steady_pp,
-                                     trip, amp_lo, True))
+                                     trip, amp_lo, amp_lo))
             code = target
         if amp_lo or raises == RAISES or code == FULL_CODE:
             break

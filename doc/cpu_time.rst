@@ -443,3 +443,64 @@ fits and the survey). That is 950 s of the run's wall time on a machine
 that is otherwise idle by then.
 
 The CI time stays open (ci_time in signoff/pending) with these figures.
+
+Search bench settings
+---------------------
+
+The search bench's drive sweeps were measured against their figures as the
+model's step and hold were: each setting was run on copies of the bench's
+sweep at codes 15 and 7 at tt, and the settings that held at code 12 at
+ss_cold, and kept only if xout_pp, power_mw and drive_uw at the ESR
+crossing each stayed within 1 % of the bench's own settings (8 us settling
+after a 4 us soft start, a 12 us ramp, steps of at most 1.6 ns, windows of
+10 cycles). The sweeps ran on the machine with up to eight other
+simulations, so the CPU times below scatter by about 20 %; ngspice's own
+count of Newton iterations, which the load does not move, gives the saving.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 34
+
+   * - Setting
+     - Largest change of a figure
+     - Verdict
+   * - Settling 7 us
+     - +0.43 % (xout_pp, code 12, ss_cold); 2.4 to 6.1 % fewer iterations
+     - held there; see below
+   * - Settling 5 or 6 us
+     - +1.6 to +1.8 % at ss_cold, and AMP_LO's state at the crossing flips
+     - not kept
+   * - Settling 4 us, soft start 2 or 3 us
+     - within 0.6 % at tt, not run at ss_cold after the 5 us result
+     - not kept
+   * - Ramp 8 or 10 us
+     - drive_uw +5.4 % and +2.4 % at code 7
+     - not kept
+   * - Steps of 1.8, 2.0 or 2.5 ns
+     - power_mw -1.6 % at code 7 (1.8 ns), up to -5.3 % drive (2.5 ns)
+     - not kept
+   * - Windows of 5, 8 or 15 cycles
+     - within 0.5 %, no simulation saved
+     - not needed
+
+A 7 us settling time then moved the transistor crossing of the 25 ohm model
+record at ss_cold (code 6) by 1.3 % (``make model-records``), so the
+sweeps keep 8 us. Code 7's figures move steadily with the ramp's speed
+(drive_uw -4.3 % with an 18 us ramp), so at the lowest codes the sweep's
+crossing is not independent of the ramp; at codes 12 and 15 it moves by
+about 0.5 %.
+
+The detector bench's two speed-ups were compared in the same way, at tt and
+ss_cold with its slow windows removed: steps of 2 ns halved its CPU again but
+moved envelope_error_pct by 2.3 points, ripple_mv by 9.2 % and the fast
+ramp's hysteresis by 1.9 %, and a ramp that starts at 0.40 or 0.45 Vpp
+moved ivdda_ua by 1.1 to 2.2 %, so the bench keeps 1 ns and its ramp. With
+its slow windows gone it took 342 s at tt and 354 s at ss_cold against 633
+and 654 s before, on the same loaded machine, every remaining figure the
+same to the printed digit.
+
+The search bench's detector runs (the trip levels and the slow windows,
+driven by code 15's waveform) were run at tt at steps of 2, 3 and 4 ns. At
+3 ns AMP_LO's rise and fall moved by 0.003 % and the hold levels by
+0.02 mV at VPK; at 4 ns the rise moved by 0.16 % and a hold level by
+0.5 mV. The bench takes 3 ns.

@@ -168,8 +168,10 @@ margin is kept as it is, because the filter halves the jitter estimate.
 The detector gain is 0.702 at ss_bcs_hot, 0.3 % above its project row.
 
 The calibrated bench froze 14 at ff_hot_low and 15 at ff_wcs_cold. It
-judges each trial by AMP_LO on its drive sweeps' up ramps, where AMP_LO
+then judged each trial by AMP_LO on its drive sweeps' up ramps, where AMP_LO
 rises above its rise at the search's rate; a search at the crystal's rate
 keeps every code whose amplitude stays above the fall that it meets (0.618
-and 0.662 Vpp there), so it can freeze lower. This is listed in
-signoff/pending (calibrated_trial_judgement).
+and 0.662 Vpp there), so it can freeze lower. The bench now judges each
+trial as the logic meets it (datasheet section 6), and ``make crossings`` has
+not been run again since, so the crossings' search results above are those
+of the earlier judgement.

@@ -124,8 +124,10 @@ State      CODE                    Leaves when
 ========== ======================= ===========================================
 RESET      15                      RST_N is high
 START      31                      AMP_LO is high after 512 cycles of
-                                   blanking (FAIL rises after 8192 cycles
-                                   without it, and START keeps waiting)
+                                   blanking, or high on two successive
+                                   samples from the 64th cycle on (FAIL
+                                   rises after 8192 cycles without it, and
+                                   START keeps waiting)
 SEARCH     result with the bit     the bit's wait ends, or the trial ends
            under test cleared      early (below); AMP_LO high keeps the bit
                                    cleared
@@ -188,11 +190,14 @@ CODE while VALID is high, not at the rise of VALID.
 The crystal drive during calibration comes from the model runs of section 9.
 At code 31 in START the drive peaks at 13.4 to 20.9 uW, because AMP_LO is
 seen near 0.6 Vpp and the search then lowers the code, and over the whole
-power-up it peaks at 39.4 to 42.9 uW during the search. With reset held
-first, START begins at code 15's settled amplitude and rises through the
-512 blanking cycles at code 31: the drive then peaks at 83.5 uW at tt and
-102.7 uW at ss_cold, above the crystal's 100 uW for 92 us at ss_cold
-(section 10; listed in signoff/pending as reset_start_drive).
+power-up it peaks at 39.4 to 42.9 uW during the search. START ends once its
+512 blanking cycles have passed and AMP_LO is high, or earlier, from its
+64th cycle on, when AMP_LO is high on two successive synchronised samples;
+AMP_HI plays no part in it, because a detector that restarts can flag for
+about 10 us. After a long reset the crystal still rings at code 15's
+amplitude, so START ends after 64 cycles and the drive peaks at 55.1 uW at
+tt and 61.7 uW at ss_cold (section 10), where the full blanking at code 31
+drove it to 83.5 and 102.7 uW.
 
 6. Characteristics
 ------------------
@@ -1102,13 +1107,18 @@ failures = 0 and unknown_outputs = 0 (reset test). Its cases cover the
 search order and waits, the early decisions (a fall at cycle 50 of a trial
 that began high ends it at cycle 101, a fall at cycle 300 at cycle 304, and a
 three-cycle low pulse after a rise, a one-cycle glitch and a dip at the code
-step each leave the full wait), the blanking, VDDA late after VDDD, an
+step each leave the full wait), the blanking, START's early end after a
+long reset with AMP_LO high (64 cycles exactly) and its absence on AMP_HI
+pulses, on AMP_LO pulses before the 64th cycle and on a single AMP_LO
+sample after it, VDDA late after VDDD, an
 asynchronous reset, the watchdog's raises with VALID held (a drift of 0.92
 after the freeze ends one code up, of 0.88 two codes up), a lost oscillation
 (VALID falls 24.00 ms after the flag, START at code 31, FAIL 8.19 ms later),
 AMP_LO returning 50 ms later (a fresh search), and a code inside a 2 %
-hysteresis band (raised by the check period, frozen at 7.64 ms). With the
-50 ohm envelope every search froze within 5.5 to 8.7 ms. With a 1.8 ms
+hysteresis band (raised by the check period, frozen at 7.33 ms). With the
+50 ohm envelope every search froze within 5.2 to 8.1 ms (START now ends as
+soon as AMP_LO has held two samples past its 64th cycle, 0.25 to 0.5 ms
+earlier than after the full blanking). With a 1.8 ms
 envelope (a 15 ohm crystal) two cases of four (targets 10 and 20) search one
 code low; the check period raises each with VALID held, frozen at 8.89 and
 11.91 ms, within the 15 ms power-up time, and both stay listed misses of the
@@ -1177,16 +1187,11 @@ which the specification does not ask for, is listed in signoff/pending.
 
 - The bias, the load capacitors, the detector, the comparators and the top
   level are not drawn, and their wiring is still estimated.
-- The calibrated bench judges each trial by AMP_LO on its drive sweeps' up
-  ramps, where AMP_LO rises 12 to 25 % above its rise at the search's rate,
-  so it froze 13, 15, 12 and 11 at tt, ss_hot, ss_cold and ff_cold, where a
-  search at the crystal's rate can keep a lower code, down to an amplitude
-  just above the fall that the search meets (calibrated_trial_judgement).
 - In the logic's testbench, a 1.8 ms envelope (a low-ESR crystal) searches
   two cases of four one code low, and the check period raises each, frozen
   at 8.89 and 11.91 ms (search_slow_envelope).
-- With RST_N held for 8 ms, START's blanking at code 31 lifts the crystal
-  drive on the model to 102.7 uW at ss_cold for 92 us, above the crystal's
-  100 uW (section 10, reset_start_drive).
-- One whole CI run took 48.7 minutes on 8 cores, against the 30 minutes
-  aimed at (doc/cpu_time.rst, ci_time).
+- One whole CI run took CI_WALL minutes and CI_CPU CPU minutes on 8 cores,
+  against the 30 minutes and 200 CPU minutes aimed at (doc/cpu_time.rst,
+  ci_time).
+- The programmable load-capacitor bank that the specification names as
+  later work is not built (cload_bank).

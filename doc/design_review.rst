@@ -271,6 +271,9 @@ The findings are listed below.
        0.3 mV/us windows) at every corner: 2 and 2 at tt, ss_hot, ss_cold
        and ff_cold (``signoff sim signoff/nevtal.toml detector --corner
        tt,ss_hot,ss_cold,ff_cold``); the corner crossings in doc/crossings.rst.
+       The windows now run in the search bench, driven by code 15's own
+       waveform, with 2 and 2 edges at the four corners in the CI run
+       (datasheet section 6).
    * - 21
      - The window model filtered the mean square symmetrically while a peak
        follower charges at once and droops at its sink current; the search
@@ -291,8 +294,8 @@ The findings are listed below.
        bit's decision at every corner. The calibrated bench prints the fall
        that the search meets and the frozen amplitude's margin above it
        (amp_lo_fall_search_pp, amp_lo_margin_search_pct; datasheet
-       section 6). Its trials are still judged on the drive sweeps' up
-       ramps (calibrated_trial_judgement in signoff/pending).
+       section 6). Its trials are now judged from the trips at the search's
+       rate (finding 28).
    * - 22
      - A fresh clone's CI ran 39 to 42 minutes against the 30 aimed at; the
        planted detector fault alone reruns the model bench at four corners.
@@ -348,8 +351,9 @@ The findings are listed below.
      - The hysteresis stays near 2 mV at VPK; the ripple is filtered
        instead (finding 20).
      - amp_lo_hysteresis at every corner (1.63 to 2.45 % at XOUT at tt,
-       ss_hot, ss_cold and ff_cold, detector bench) and the edge-count
-       rows.
+       ss_hot, ss_cold and ff_cold on the detector bench's sine; on the
+       search bench's slow windows since, datasheet section 6) and the
+       edge-count rows.
    * - 28
      - The search bench judged each trial on its drive sweep's 12 us up
        ramp, where AMP_LO rose 12 to 25 % above its rise at the search's
@@ -390,9 +394,12 @@ The findings are listed below.
        (powerup_typical). The detector bench's slow windows moved into the
        search bench, which already crosses the trips at the search's rate.
        The search's sweep length, step and windows were measured against
-       their figures (doc/cpu_time.rst): only a 7 us settling time, 1 us
-       shorter, kept every figure within 1 %. The detector cells run at
-       3 ns steps, which moved no trip by more than 0.003 %.
+       their figures (doc/cpu_time.rst): a 7 us settling time held on the
+       three runs compared, but moved a 25 ohm record's transistor
+       crossing by 1.3 %, and no other setting held, so the sweeps are as
+       they were. The detector cells run at 3 ns steps, which moved no trip
+       by more than 0.003 %. The new judgement adds the trips and a short
+       sweep at code 31 to every search, mismatch samples included.
      - doc/cpu_time.rst from the CI run; ci_time in signoff/pending while
        the run exceeds either bound.
    * - 31

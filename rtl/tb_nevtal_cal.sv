@@ -352,20 +352,30 @@ module tb_nevtal_cal;
               $sformatf("%s: code %0d after the trial, expected %0d", label, CODE, expected_next));
     endtask
 
+    // Cycles until START loads code 31, at most 10
+    task automatic reach_start(output int waited);
+        waited = 0;
+        while (CODE != 5'd31 && waited < 10) begin
+            cycles(1);
+            waited++;
+        end
+    endtask
+
+    // Cycles spent at code 31, at most limit
+    task automatic time_start(input int limit, output int length);
+        length = 0;
+        while (CODE == 5'd31 && length < limit) begin
+            cycles(1);
+            length++;
+        end
+    endtask
+
     // Leave START at full waits with the flag already high
     task automatic start_forced_high();
         int length;
         restart_forced(1'b1, 1'b0);
-        length = 0;
-        while (CODE != 5'd31 && length < 10) begin
-            cycles(1);
-            length++;
-        end
-        length = 0;
-        while (CODE == 5'd31 && length < 1000) begin
-            cycles(1);
-            length++;
-        end
+        reach_start(length);
+        time_start(1000, length);
         check(length == 64 && CODE == 5'd15,
               $sformatf("START left after %0d cycles at code %0d, expected 64 and 15", length, CODE));
     endtask
@@ -496,16 +506,8 @@ module tb_nevtal_cal;
               $sformatf("long reset: code %0d VALID %b FAIL %b, expected 15, 0 and 0", CODE, VALID, FAIL));
         release_reset();
 
-        release_length = 0;
-        while (CODE != 5'd31 && release_length < 10) begin
-            cycles(1);
-            release_length++;
-        end
-        length = 0;
-        while (CODE == 5'd31 && length < 1000) begin
-            cycles(1);
-            length++;
-        end
+        reach_start(release_length);
+        time_start(1000, length);
         $display("case  start  long reset, AMP_LO high at release         code 31 from edge %0d for %3d cycles (expected 3 and  64)  next %2d",
                  release_length, length, CODE);
         check(release_length == 3 && length == 64 && CODE == 5'd15 && !FAIL,
@@ -526,11 +528,7 @@ module tb_nevtal_cal;
         string after;
 
         restart_forced(1'b0, 1'b0);
-        length = 0;
-        while (CODE != 5'd31 && length < 10) begin
-            cycles(1);
-            length++;
-        end
+        reach_start(length);
 
         length = 0;
         while (CODE == 5'd31 && length < 600) begin

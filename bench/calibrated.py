@@ -43,8 +43,8 @@ NEXT_HOLD     = 8e-6
 READ_SPAN     = 2e-6
 START_BELOW   = 0.005
 REST          = 20e-6
-RISE_GAP      = (-3.0e-3, 4.0e-3)
-FALL_GAP      = (-1.0e-3, -7.5e-3)
+RISE_GAP      = (-3.0e-3, 5.0e-3)
+FALL_GAP      = (1.5e-3, -7.5e-3)
 
 
 class BenchError(Exception):
@@ -492,15 +492,19 @@ def search_trips(state, env, workdir, both):
                     continue
 
                 # A flag already switched when its window began was met below
-                # a rise window or above a fall window
+                # a rise window or above a fall window. The moved window
+                # overlaps the old one, since a trip at its very edge can fall
+                # on either side of it with the approach.
                 missed.append(f"AMP_{flag.upper()} {kind}")
                 gap = gaps[(flag, kind)]
                 width = 2 * abs(gap[1] - gap[0])
                 high = np.interp(begin, t, trace) > threshold
                 early = high if rising else not high
                 direction = 1 if rising else -1
-                gaps[(flag, kind)] = ((gap[0] - direction * width, gap[0]) if early
-                                      else (gap[1], gap[1] + direction * width))
+                gaps[(flag, kind)] = (
+                    (gap[0] - direction * width, gap[0] + direction * width / 4)
+                    if early else
+                    (gap[1] - direction * width / 4, gap[1] + direction * width))
         if not missed:
             return found
         print(f"calibrated: {name}: {', '.join(missed)} outside its slow "

@@ -549,22 +549,34 @@ def main():
     results = {}
     swept = {}
 
+    def start_sweep(code, level):
+        """START's flag: XOUT near the rise at full code, from a short ramp
+        with no steady state. A ramp that misses the level is run again
+        about the level, from XOUT per mA of drive on the ramp before,
+        rather than pooled with it, since ramps at other speeds disagree."""
+        drive = level / (FULL_GAIN * VPP_PER_MA) * 1e-3
+        for _ in range(ATTEMPTS):
+            swept[code] = []
+            sweep(code, 0.65 * drive, 1.2 * drive, env, workdir, vddd,
+                  swept[code], START_RAMP)
+            found = code_sweep(code, swept[code])
+            if found.covers_level(level):
+                return found
+            ratio = found.xout / found.drive
+            drive = level / ratio[0 if level < found.xout[0] else -1]
+        raise BenchError(f"code {code}: short ramps do not reach {level:.4f} "
+                         f"Vpp after {ATTEMPTS} runs")
+
     def sweep_of(code, drive=None, level=None):
         """A code's sweeps, run or extended until they reach a drive current
         and an XOUT level."""
         if code not in swept:
             if code == search.FULL_CODE:
-                # START's flag: XOUT near the rise at full code, from a short
-                # ramp, with no steady state
-                drive = level / (FULL_GAIN * VPP_PER_MA) * 1e-3
-                swept[code] = []
-                sweep(code, 0.75 * drive, 1.2 * drive, env, workdir, vddd,
-                      swept[code], START_RAMP)
-            else:
-                reach = () if drive is None else (drive,)
-                results[code] = steady_state(code, guess(results, code), env,
-                                             workdir, vddd, reach)
-                swept[code] = results[code]["sweeps"]
+                return start_sweep(code, level)
+            reach = () if drive is None else (drive,)
+            results[code] = steady_state(code, guess(results, code), env,
+                                         workdir, vddd, reach)
+            swept[code] = results[code]["sweeps"]
         for _ in range(ATTEMPTS):
             found = code_sweep(code, swept[code], results.get(code))
             if level is not None and not found.covers_level(level):

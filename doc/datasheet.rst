@@ -196,7 +196,7 @@ power-up it peaks at 39.4 to 42.9 uW during the search. START ends once its
 AMP_HI plays no part in it, because a detector that restarts can flag for
 about 10 us. After a long reset the crystal still rings at code 15's
 amplitude, so START ends after 64 cycles and the drive peaks at 55.1 uW at
-tt and 61.7 uW at ss_cold (section 10), where the full blanking at code 31
+tt and 61.8 uW at ss_cold (section 10), where the full blanking at code 31
 drove it to 83.5 and 102.7 uW.
 
 6. Characteristics
@@ -996,33 +996,34 @@ still a sweep of its own.
 ======= ======= ========= ====== =========== =========== ======= ===========
 ESR     Corner  frozen_ms Code   Model       Transistors Error   Peak drive
 ======= ======= ========= ====== =========== =========== ======= ===========
-15 ohm  tt      8.51      4      0.665 Vpp   0.666 Vpp   0.2 %   23.6 uW
-15 ohm  ss_cold 10.05     4      0.710 Vpp   0.745 Vpp   4.8 %   30.8 uW
-25 ohm  tt      7.59      7      0.706 Vpp   0.721 Vpp   2.0 %   33.3 uW
-25 ohm  ss_cold 7.89      6      0.621 Vpp   0.687 Vpp   9.7 %   39.8 uW
+15 ohm  tt      8.54      4      0.666 Vpp   0.664 Vpp   0.3 %   23.6 uW
+15 ohm  ss_cold 10.06     4      0.711 Vpp   0.724 Vpp   1.9 %   30.8 uW
+25 ohm  tt      7.58      7      0.706 Vpp   0.720 Vpp   1.9 %   33.3 uW
+25 ohm  ss_cold 7.89      6      0.621 Vpp   0.678 Vpp   8.5 %   39.8 uW
 50 ohm  tt      7.27      12     0.691 Vpp   0.715 Vpp   3.4 %   42.3 uW
 ======= ======= ========= ====== =========== =========== ======= ===========
 
-The runs below 50 ohm are ``make model-records JOBS=2``, on the sources with
-START's early end and the 7 us settling of the search's sweeps; the 50 ohm
-run at tt is ``signoff sim signoff/nevtal.toml model --corner tt`` on the same
-sources (its other corners are in section 9). Every run froze within
-10.1 ms, and every steady amplitude lies in the 0.5 to 0.9 Vpp window on both
-the model and the transistors. The model lies within the 10 % of the
-agreement row at every ESR, but at 25 ohm and ss_cold only by 0.3 %, against
-8.5 % before the sweeps' settling time was cut from 8 to 7 us (the
-transistor run's crossing moved up by 1.3 %). The model lay 10 to 21 % below
-the transistors at codes 6 to 8 here before the law gained its NMOS term
-(doc/notes/model-fit-point.md).
+The runs below 50 ohm are ``make model-records JOBS=2`` on the sources with
+START's early end; the 50 ohm run at tt is ``signoff sim
+signoff/nevtal.toml model --corner tt`` on the same logic (its corners are
+in section 9). Every run froze within 10.1 ms, and every steady amplitude
+lies in the 0.5 to 0.9 Vpp window on both the model and the transistors.
+The model lies within the 10 % of the agreement row at every ESR. A run of
+the same records with the search's sweeps settling for 7 us instead of 8 us
+moved the 25 ohm transistor crossing at ss_cold by 1.3 % and the error to
+9.7 %, which is why the sweeps keep 8 us (doc/cpu_time.rst). The model lay
+10 to 21 % below the transistors at codes 6 to 8 here before the law gained
+its NMOS term (doc/notes/model-fit-point.md).
 
 With RST_N held for 8 ms (model_reset_held of bench/records.toml), the
 amplitude settles at code 15 and the crystal drive is 44.3 uW at tt and
 50.1 uW at ss_cold on the model, against the 100 uW limit. After the
 release, START now ends on AMP_LO high on two successive samples once it has
 run 64 cycles, instead of running its 512 blanking cycles at code 31 from
-that settled amplitude. The drive then peaks at 55.1 uW at tt and 61.7 uW at
+that settled amplitude. The drive then peaks at 55.1 uW at tt and 61.8 uW at
 ss_cold (row reset_held_drive, met at both), against 83.5 and 102.7 uW
-with the full blanking, and the code froze at 12 and 11.
+with the full blanking, and the code froze at 12 and 11, 6.22 and 5.14 ms
+after the release.
 
 11. Layout
 ----------
@@ -1156,7 +1157,11 @@ the slow corner on the 100 ns input bound. The routed block is shown below
 
 The curves below are drawn by doc/plots.py (``make plots``, which needs
 matplotlib) from the run folders of ``make sim`` at tt, with the core, DAC
-and buffer extracted, and of the model bench at tt.
+and buffer extracted, and of the model bench at tt. They were drawn before
+the search bench judged its trials at the search's rate and before START's
+early end, and have not been drawn again since: the negative resistance and
+amplitude curves show the codes and trip of that earlier search (frozen
+code 13), where the search now freezes the code given in section 6.
 
 The large-signal negative resistance seen by the motional arm against the
 XOUT amplitude, one curve per code run by the search (calibrated bench). A

@@ -383,8 +383,8 @@ The findings are listed below.
      - Icarus cases (rtl bench): a long reset with AMP_LO high leaves START
        after exactly 64 cycles, and AMP_HI pulses, AMP_LO pulses before
        cycle 64 and a single AMP_LO sample after it do not end START.
-       ``make model-records``: peak drive with reset held 55.14 uW at tt and
-       61.68 uW at ss_cold (row reset_held_drive of bench/records.toml). The
+       ``make model-records``: peak drive with reset held 55.06 uW at tt and
+       61.75 uW at ss_cold (row reset_held_drive of bench/records.toml). The
        cold power-up rows (powerup, powerup_early) at every corner in CI.
    * - 30
      - CI took 258 CPU minutes and 48.7 minutes on 8 cores against 200 and

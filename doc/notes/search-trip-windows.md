@@ -9,3 +9,9 @@
 **Seen next.** With a 5 us rest after each 20 mV/us move, as on the detector bench, the search bench's AMP_LO hysteresis at ss_cold came out at 4.39 % (rise 0.5867, fall 0.5620 Vpp), over the 3 % of the amp_lo_hysteresis row, where the detector bench's sine gave 2.45 %. Runs of the same deck outside the bench with rests of 20 and 40 us gave a rise of 0.5775 and 0.5772 Vpp and a fall of 0.5653 Vpp both times, 2.2 % of hysteresis. The detector's bias settles over tens of microseconds after a fast move at ss_cold, so a short rest leaves VPK behind the envelope for the first part of the window.
 
 **Fix.** Each window now follows a rest of 20 us. Its span runs from 3 mV below to 4 mV above the hold level for a rise and from 1 to 7.5 mV below it for a fall, in VPK less the threshold, which covers the trips found at tt and ss_cold. At the four corners the trips were found in their first windows, with two edges for each flag and a hysteresis of 1.40 to 2.27 % for AMP_LO (`signoff sim signoff/nevtal.toml calibrated --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, sweeps at 7 us of settling).
+
+**Seen in the mismatch samples.** The first CI run with these windows stopped three of the first six mismatch samples at tt with "AMP_LO fall not found in the moved slow windows". In those samples AMP_LO fell during the 20 us rest at the top of its fall window, 1 mV below the hold level in VPK less VTL, and the moved window, which ended exactly at the old window's top, then ended just above the fall and missed it again (samples 2, 3 and 5: falls at 0.6491, 0.6401 and 0.6522 Vpp, 0.85 to 0.9 mV below the level, where the nominal runs fall 2.6 to 5.5 mV below it).
+
+**Fix.** The fall window now starts 1.5 mV above the level, the rise window spans 3 mV below to 5 mV above it, and a moved window overlaps the old one by a quarter of its width. Copies of the bench's detector decks run on the three samples' own folders then found both trips in the first window (falls at 0.6476, 0.6394 and 0.6505 Vpp), as did tt and ss_cold with both flags.
+
+A mismatch sample's detector deck draws its mismatch from the sample's seed in its own device order, so its trips are one draw of the detector and comparators, not the draw that the same cells get inside that sample's sweeps of the whole IP. The trips judge the search; the amplitude, power and drive come from the sweeps.

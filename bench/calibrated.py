@@ -520,7 +520,7 @@ def guess(results, code):
     over the corners, so the power is taken from the last two codes run
     (results holds the codes in the order they were run).
     """
-    runs = [run for run in results.values() if "xout_pp" in run]
+    runs = list(results.values())
     if not runs:
         return 0.75 * (code / 15)
     last = runs[-1]

@@ -416,33 +416,108 @@ compared at other settings.
 Whole CI run
 ------------
 
-One whole ``.ci/run`` on a fresh clone of the sources of this issue, beside
-the shared folder, with an empty HOME and the machine to itself, ended
-SIGNOFF PASS on all four configurations (spec 30 of 30, faults 4 of 4 and
-the layout fault) in 48.7 minutes of wall time and 258 minutes of user CPU
-time: spec check 1867 s and planted faults 950 s. The run before the ripple
-filters took 41.7 minutes and 226 CPU minutes.
+One whole ``.ci/run`` on a fresh clone of the sources with the search
+judged at the search's rate and START's early end (commit 66a6463), beside
+the shared folder, with an empty HOME, ended SIGNOFF PASS on all four
+configurations (spec 31 of 31, faults 4 of 4 and the DAC's layout fault) in
+62.0 minutes of wall time and 402 minutes of user CPU time (24,136 s, from
+``/usr/bin/time -v``): spec check 3,050 s and planted faults 558 s. For its
+first five minutes two model runs of ``make model-records`` ran beside it.
 
-From the times of the files in its run folders, the spec check ran the
-calibrated bench's twelve runs first (602 to 692 s for the four nominal
-runs, 367 to 432 s for the samples), then the duty runs (86 to 105 s each),
-the whole circuit (498 to 591 s), the model (449 to 465 s) and last the
-detector (430 to 445 s), eight at a time. 258 CPU minutes over 8 cores is
-32 minutes even if perfectly packed. In each nominal calibrated run the
-detector runs of the fall at the search's rate took 106 to 157 s, in place
-of one or two down-ramp sweeps of the whole IP (about 90 s each); each
-detector run took about 90 s more than before (its 0.3 mV/us windows); and
-each model run took 135 to 215 s less than the bench's first run with the
-fit at codes 4, 16 and 31 (591 to 680 s, the four corners at once with
-other simulations beside them).
+The CPU time of each bench at each corner in that run is given below. For
+the calibrated and model benches it is the bench's own count (cpu_s, the
+user and system time of the script and of every simulation it ran); for the
+decks it is the wall time of the run's folder, from its first file to its
+last. Each deck is one single-threaded ngspice run, and at most eight ran
+at once on the 8 cores, so that wall time bounds its CPU time; the two agree
+within 1 % where both were taken.
 
-The planted detector fault runs the powerup row alone, that is the model
-bench at four corners, and signoff gives each fault two cores: two waves of
-422 to 474 s each (16 ms of power-up at code 31 without VALID, after the
-fits and the survey). That is 950 s of the run's wall time on a machine
-that is otherwise idle by then.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 12 28
 
-The CI time stays open (ci_time in signoff/pending) with these figures.
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Note
+   * - calibrated (s)
+     - 1034
+     - 1159
+     - 1088
+     - 1197
+     - 8 mismatch samples at tt: 864 to 969 s, 7,396 s in all
+   * - system (s)
+     - 911
+     - 794
+     - 977
+     - 1136
+     -
+   * - model (s)
+     - 742
+     - 608
+     - 615
+     - 749
+     -
+   * - duty, 0.5 and 0.9 Vpp (s)
+     - 144, 149
+     - 167, 161
+     - 176, 138
+     - 182, 140
+     - 10 samples at 0.5 Vpp at tt: 143 to 202 s, 1,705 s in all
+   * - detector (s)
+     - 346
+     - 342
+     - 342
+     - 340
+     -
+   * - negres, startup, bufloop (s)
+     - under 15 each
+     -
+     -
+     -
+     -
+   * - flow (s)
+     - 486
+     -
+     -
+     -
+     - two threads; wall time
+   * - rtl, rules (s)
+     - 17, 1
+     -
+     -
+     -
+     -
+
+The calibrated bench took 11,874 s (198 CPU minutes), half of the run: a
+nominal run now sweeps five or six codes and code 31's short ramp and runs
+its trip levels and windows for both flags (about 230 s), and a mismatch
+sample sweeps five codes and code 31 and runs the levels and windows for
+AMP_LO (about 160 s). The whole circuit took 3,818 s, the model 2,714 s, the
+duty bench 2,964 s and the detector 1,360 s. The planted faults took 558 s
+of wall time, nearly all of it the detector fault's one model run at tt,
+where it took 950 s with four.
+
+This machine runs the same benches much slower than the one of the runs
+above: the whole circuit took 794 to 1,136 s here against 498 to 591 s in
+the 48.7-minute run, and the duty runs 138 to 202 s against 86 to 105 s,
+on unchanged decks, about 1.75 times as long. Scaled by that factor, the
+search with its new judgement costs roughly a sixth more than its earlier
+bench, and the detector bench, without its slow windows, about 55 % less.
+The run misses both bounds, 402 against 200 CPU minutes and 62.0 against
+30 minutes, and ci_time stays in signoff/pending. What was tried, and what
+each gave:
+
+- the planted detector fault names a model row at tt alone
+  (powerup_typical), one model run instead of four (faults 558 s);
+- the detector bench's slow windows moved into the search bench, which
+  crosses the trips at the search's rate anyway (342 s against 633 s at tt);
+- the search's sweeps and the detector bench's step and ramp were measured
+  against their figures (below), and none but a 1 us shorter settling held,
+  which a model record then moved by 1.3 %, so none was kept;
+- the search bench's detector runs take 3 ns steps (within 0.003 %).
 
 Search bench settings
 ---------------------

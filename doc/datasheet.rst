@@ -203,7 +203,7 @@ drove it to 83.5 and 102.7 uW.
 ------------------
 
 The figures below come from one CI run of ``make test`` (``signoff run
-signoff/nevtal.toml``) on the committed design, one run per bench and corner
+signoff/nevtal.toml``) on a fresh clone of the design at commit 66a6463, one run per bench and corner
 without mismatch, and the table was printed from that run's folders by
 ``python3 doc/tables.py build/signoff/nevtal/spec``. Each figure's bench is named in its row, and each can be
 repeated alone by ``signoff sim signoff/nevtal.toml BENCH --corner CORNER
@@ -232,117 +232,77 @@ motional current's power in 50 ohm at the steady amplitude.
      - >= 250 ohm
      - negres
      - extracted
-   * - Frozen code
-     - 13
-     - 15
-     - 12
+   * - Code after the five trials
      - 11
+     - 12
+     - 10
+     - 9
+     - 
+     - calibrated
+     - extracted
+   * - Frozen code, after the check period
+     - 11
+     - 12
+     - 10
+     - 10
      - 
      - calibrated
      - extracted
    * - XOUT amplitude, frozen code
-     - 0.768 Vpp
-     - 0.759 Vpp
-     - 0.733 Vpp
-     - 0.754 Vpp
+     - 0.697 Vpp
+     - 0.649 Vpp
+     - 0.596 Vpp
+     - 0.719 Vpp
      - 0.5 to 0.9 Vpp
      - calibrated
      - extracted
-   * - XOUT amplitude, code below
-     - 0.732 Vpp
-     - 0.727 Vpp
-     - 0.660 Vpp
-     - 0.718 Vpp
+   * - AMP_LO rise, 0.3 mV/us, code 15's waveform
+     - 0.653 Vpp
+     - 0.627 Vpp
+     - 0.578 Vpp
+     - 0.683 Vpp
      - 
      - calibrated
-     - extracted
-   * - XOUT amplitude, code above
-     - 0.797 Vpp
-     - 0.786 Vpp
-     - 0.771 Vpp
-     - 0.780 Vpp
+     - schematic
+   * - AMP_LO fall, 0.3 mV/us, code 15's waveform
+     - 0.641 Vpp
+     - 0.613 Vpp
+     - 0.566 Vpp
+     - 0.673 Vpp
      - 
      - calibrated
-     - extracted
-   * - AMP_LO rise at XOUT, frozen code's up ramps
-     - 0.745 Vpp
-     - 0.746 Vpp
-     - 0.714 Vpp
-     - 0.756 Vpp
-     - 
-     - calibrated
-     - extracted
-   * - AMP_LO fall at the search's rate, frozen code's waveform
-     - 0.638 Vpp
-     - 0.611 Vpp
-     - 0.564 Vpp
-     - 0.672 Vpp
-     - 
+     - schematic
+   * - AMP_LO hysteresis, 0.3 mV/us
+     - 1.88 %
+     - 2.30 %
+     - 2.17 %
+     - 1.52 %
+     - 0.5 to 3 %
      - calibrated
      - schematic
    * - Frozen amplitude above that fall
-     - 20.3 %
-     - 24.2 %
-     - 29.9 %
-     - 12.2 %
+     - 8.7 %
+     - 5.9 %
+     - 5.3 %
+     - 6.8 %
      - 
      - calibrated
      - extracted
-   * - Crest ratio of the frozen code's XOUT
-     - 0.9977
-     - 0.9971
-     - 0.9983
-     - 0.9965
+   * - AMP_HI rise, 0.3 mV/us, code 15's waveform
+     - 0.813 Vpp
+     - 0.772 Vpp
+     - 0.721 Vpp
+     - 0.860 Vpp
      - 
      - calibrated
-     - extracted
-   * - AMP_HI trip at XOUT, up ramps
-     - 0.865 Vpp
-     - 0.857 Vpp
-     - 0.889 Vpp
-     - 0.871 Vpp
+     - schematic
+   * - AMP_HI fall, 0.3 mV/us, code 15's waveform
+     - 0.801 Vpp
+     - 0.758 Vpp
+     - 0.709 Vpp
+     - 0.849 Vpp
      - 
      - calibrated
-     - extracted
-   * - AMP_LO rise, 0.3 mV/us, sine
-     - 0.645 Vpp
-     - 0.619 Vpp
-     - 0.569 Vpp
-     - 0.675 Vpp
-     - 
-     - detector
-     - schematic
-   * - AMP_LO fall, 0.3 mV/us, sine
-     - 0.633 Vpp
-     - 0.604 Vpp
-     - 0.556 Vpp
-     - 0.664 Vpp
-     - 
-     - detector
-     - schematic
-   * - AMP_LO hysteresis, 0.3 mV/us
-     - 1.97 %
-     - 2.36 %
-     - 2.45 %
-     - 1.63 %
-     - 0.5 to 3 %
-     - detector
-     - schematic
-   * - AMP_HI rise, 0.3 mV/us, sine
-     - 0.805 Vpp
-     - 0.764 Vpp
-     - 0.711 Vpp
-     - 0.850 Vpp
-     - 
-     - detector
-     - schematic
-   * - AMP_HI fall, 0.3 mV/us, sine
-     - 0.793 Vpp
-     - 0.750 Vpp
-     - 0.697 Vpp
-     - 0.839 Vpp
-     - 
-     - detector
      - schematic
    * - AMP_LO and AMP_HI edges, 0.3 mV/us
      - 2 and 2
@@ -350,8 +310,16 @@ motional current's power in 50 ohm at the steady amplitude.
      - 2 and 2
      - 2 and 2
      - exactly 2
-     - detector
+     - calibrated
      - schematic
+   * - Crest ratio of code 15's XOUT
+     - 0.9956
+     - 0.9955
+     - 0.9946
+     - 0.9905
+     - 
+     - calibrated
+     - extracted
    * - AMP_LO rise and fall, 6.7 mV/us
      - 0.671 Vpp and 0.599 Vpp
      - 0.647 Vpp and 0.567 Vpp
@@ -369,42 +337,42 @@ motional current's power in 50 ohm at the steady amplitude.
      - detector
      - schematic
    * - Power, both rails, frozen code
-     - 0.448 mW
-     - 0.390 mW
-     - 0.300 mW
-     - 0.500 mW
+     - 0.394 mW
+     - 0.332 mW
+     - 0.258 mW
+     - 0.476 mW
      - <= 2 mW at tt
      - calibrated
      - extracted
    * - Jitter, .noise estimate
-     - 0.470 ps
-     - 0.533 ps
-     - 0.438 ps
-     - 0.417 ps
+     - 0.458 ps
+     - 0.515 ps
+     - 0.427 ps
+     - 0.411 ps
      - <= 1 ps
      - calibrated
      - extracted
    * - Jitter from the noise at XOUT alone
-     - 0.354 ps
-     - 0.367 ps
-     - 0.304 ps
-     - 0.333 ps
+     - 0.336 ps
+     - 0.339 ps
+     - 0.286 ps
+     - 0.325 ps
      - 
      - calibrated
      - extracted
    * - Crystal drive, frozen code
-     - 39.0 uW
-     - 43.0 uW
-     - 39.2 uW
-     - 32.8 uW
+     - 32.3 uW
+     - 32.1 uW
+     - 26.5 uW
+     - 29.7 uW
      - 
      - calibrated
      - extracted
    * - Crystal drive, held in reset (code 15)
-     - 45.1 uW
-     - 43.0 uW
-     - 54.3 uW
-     - 44.3 uW
+     - 44.6 uW
+     - 42.8 uW
+     - 54.6 uW
+     - 44.1 uW
      - <= 100 uW
      - calibrated
      - extracted
@@ -481,47 +449,127 @@ motional current's power in 50 ohm at the steady amplitude.
      - system
      - extracted
 
-AMP_LO's trips are given twice. The detector bench drives XOUT with a pure
-sine through 10 kohm and 15.5 pF and ramps its amplitude at 6.7 mV/us, then
-crosses each threshold at 0.3 mV/us, as slowly as the search's own
-crossings, in a narrow window placed from where VPK's mean meets it. Each
-comparator filters VPK and its threshold alike with 1 Mohm and 1 pF, so the
-fast ramp's trips come late: against it the slow windows move AMP_LO's rise
-by -3.2 to -5.2 % and its fall by +4.9 to +7.8 %, and their hysteresis,
-1.63 to 2.45 % for AMP_LO and 1.27 to 1.94 % for AMP_HI, is the static
-figure that a settling envelope meets. Each flag gives exactly two edges
-across its windows at every corner (project rows amp_lo_edges and
-amp_hi_edges). The calibrated bench reads AMP_LO's rise on the oscillating
-core while its drive ramps in about 12 us, where it comes 12 to 25 % above
-the slow rise. For the fall it drives the detector cells with the frozen
-code's own XOUT waveform (its mean and first five harmonics) and crosses the
-band above the fall at 0.3 mV/us (doc/notes/search-fall.md); that fall and
-the frozen amplitude's margin above it are in the table. The crest ratio of
-that waveform, its crest above its mean over half its peak-to-peak, is
-0.9965 to 0.9983, so the sine of the detector bench stands in for it within
-0.4 %. The calibrated bench still judges each trial on its up ramps, so
-it freezes a code that a search at the crystal's rate need not keep
-(calibrated_trial_judgement in signoff/pending).
+The search bench (bench/calibrated.py) runs the logic's search on the
+transistor circuit and judges each trial as the logic meets it
+(nevtal/search.py). The crystal's motional arm is replaced by a 25 MHz drive
+current that ramps over 12 us, and each code's steady amplitude is where its
+fundamental's negative resistance falls to 50 ohm. The motional current
+cannot change at a code step, so XOUT moves at once to the trial code's
+sweep at the motional current on which the code before ended: that code's
+steady state, or the fall, where a trial that began with AMP_LO high ended
+early, and for bit 4 the drive at which AMP_LO rose on a short sweep at code
+31 (START). AMP_LO's state after the step is carried from the trial before,
+and the envelope then meets the rise going up or the fall going down on its
+way to the code's steady amplitude. After bit 0 the check period raises a
+code whose AMP_LO stays low, at most twice, and the locked rows are measured
+at the final code. The trials at tt in the CI run are given below.
+
+======== ==== ================ =========== ===== ======= =========
+Stage    Code XOUT after step  Steady      Trip  AMP_LO  Outcome
+======== ==== ================ =========== ===== ======= =========
+bit 4    15   0.5124 Vpp       0.8200 Vpp  rise  high    kept
+bit 3    7    0.7643 Vpp       0.4856 Vpp  fall  low     set again
+bit 2    11   0.6645 Vpp       0.6967 Vpp        high    kept
+bit 1    9    0.6840 Vpp       0.5928 Vpp  fall  low     set again
+bit 0    10   0.6474 Vpp       0.6522 Vpp        low     set again
+frozen   11   0.6589 Vpp       0.6967 Vpp        high    held
+======== ==== ================ =========== ===== ======= =========
+
+Code 10's steady amplitude at tt (0.6522 Vpp) lies inside AMP_LO's
+hysteresis, 0.6407 to 0.6528 Vpp. Bit 0's step from code 9 left it at
+0.6474 Vpp, below the rise, so AMP_LO stayed low and the bit was set again.
+The step's XOUT carries an uncertainty of a few per cent from the sweeps'
+ramp speed (doc/notes/search-step-coverage.md): a run whose sweeps settled
+for 7 us instead of 8 us put the same step 0.2 mV above the rise and froze
+10 at 0.653 Vpp, which also lies in the window. The frozen code at each
+corner is given below beside the code that the logic froze on the core
+model (section 9). The two are independent runs, and neither was fitted to
+the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 12 8 52
+
+   * - Corner
+     - After the trials
+     - Final
+     - Amplitude
+     - Model
+     - Reason for a difference
+   * - tt
+     - 11
+     - 11
+     - 0.697 Vpp
+     - 12
+     - The model's amplitude runs 3.5 % below the transistors' at code 12,
+       and its trips, fitted at 3 mV/us, lie wider (0.658 and 0.618 Vpp
+       against 0.653 and 0.641 Vpp). Its code 11 settles at about 0.646 Vpp,
+       below its rise, where the transistors' code 11 settles at 0.697 Vpp,
+       above theirs.
+   * - ss_hot
+     - 12
+     - 12
+     - 0.649 Vpp
+     - 12
+     -
+   * - ss_cold
+     - 10
+     - 10
+     - 0.596 Vpp
+     - 11
+     - The model's code 10 settles at 0.557 Vpp, inside its band (rise
+       0.589 Vpp), where the transistors' code 10 settles at 0.596 Vpp,
+       above their rise of 0.578 Vpp.
+   * - ff_cold
+     - 9
+     - 10
+     - 0.719 Vpp
+     - 11
+     - The model's code 10 settles at 0.671 Vpp, below its rise of
+       0.693 Vpp, where the transistors' settles at 0.719 Vpp, above their
+       rise of 0.683 Vpp.
+
+At ff_cold the search kept 9 on the way down (its steady 0.6780 Vpp lies
+inside the band, 0.6731 to 0.6833 Vpp), bit 0 tried 8 and failed, and back at
+9 the envelope came up from below and could not raise AMP_LO, so the check
+period raised the code to 10, as the logic does.
+
+AMP_LO's and AMP_HI's trips at the search's rate come from the search
+bench's own slow windows: the bias, detector and comparator cells, wired as
+in the top level, with XOUT driven by code 15's own waveform (its mean and
+first five harmonics, crest ratio 0.9905 to 0.9956). The envelope is held at
+three levels (five with AMP_HI's) to find where the hold node's settled mean
+meets each threshold, and then crosses each trip at 0.3 mV/us at XOUT after
+a rest of 20 us, rise first and fall last (doc/notes/search-trip-windows.md).
+These windows carry the rows amp_lo_hysteresis, amp_lo_edges and
+amp_hi_edges, which the detector bench carried with a sine until now. Against
+the sine's 0.3 mV/us trips at tt (0.645 and 0.633 Vpp), code 15's waveform
+gives 1.2 % higher trips, and at ss_cold (0.569 and 0.556 Vpp) 1.6 and
+1.7 % higher. The detector bench keeps its 6.7 mV/us ramp, on which the
+ripple filters make the trips come late, and its gain. The search's
+windows at a mismatch sample draw their own mismatch from the sample's seed
+(doc/notes/search-trip-windows.md).
 
 7. Mismatch
 -----------
 
 Mismatch runs at tt in CI, with fixed seeds, as the specification's mismatch
 rows ask. Over its 8 samples of the search (``signoff sim signoff/nevtal.toml
-calibrated --corner tt``, in the CI run of section 6), the frozen code was
-13 in every sample and the XOUT amplitude 0.762 to 0.778 Vpp; power 0.442
-to 0.452 mW, jitter 0.469 to 0.473 ps, crystal drive 38.3 to 39.9 uW at the
-frozen code and 44.5 to 46.2 uW in reset, and AMP_HI trip 0.864 to
-0.879 Vpp at XOUT. The samples skip the neighbour codes and the fall at the
-search's rate. Like the nominal run, they judge each trial on the drive
-sweeps' up ramps (section 6). Over 10 samples
-of the buffer at 0.5 Vpp (``signoff sim signoff/nevtal.toml duty --corner
+calibrated --corner tt``, in the CI run of section 6), each judged with its
+own trips at the search's rate, the frozen code was 11 in four samples and 10
+in four, with no raise of the check period, and the XOUT amplitude 0.651 to
+0.703 Vpp; power 0.376 to 0.401 mW, jitter 0.450 to 0.459 ps, crystal drive
+28.4 to 32.8 uW at the frozen code and 44.1 to 45.9 uW in reset. AMP_LO rose
+at 0.644 to 0.668 Vpp and fell at 0.632 to 0.656 Vpp on the detector cells,
+and the frozen amplitude lay 1.9 to 8.6 % above the fall. Over 10 samples of
+the buffer at 0.5 Vpp (``signoff sim signoff/nevtal.toml duty --corner
 tt``), the duty cycle was 50.67 to 51.14 %.
 
 The same fixed seeds were run at the extreme corners by ``make
 mismatch-corners JOBS=6`` (8 samples of the search and 10 of the buffer at
-0.5 Vpp at ss_cold and ff_cold), on the sources of the CI run of section 6.
-Every row was met. The spread over the samples is given below. AMP_HI rose
+0.5 Vpp at ss_cold and ff_cold), on the sources before the search judged its
+trials at the search's rate; the table below is that earlier run, and the
+target has not been run again since. Every row was met. The spread over the samples is given below. AMP_HI rose
 on the search's up ramps in 5 of the 8 samples at ff_cold; the range is
 over those.
 
@@ -576,18 +624,19 @@ integrates the noise at the buffer's first stage over 25 MHz plus and minus
 0.5 Vpp sine carried to that node. The jitter from the noise at XOUT alone
 counts only the noise that reaches XOUT, so the rest of the estimate is the
 buffer's own share. Both parts are given below (calibrated bench, extracted,
-the CI run of section 6).
+the CI run of section 6, at each corner's frozen code).
 
 ============================== ========= ========= ========= =========
 Jitter, .noise estimate         tt        ss_hot    ss_cold   ff_cold
 ============================== ========= ========= ========= =========
-Whole estimate                 0.470 ps  0.533 ps  0.438 ps  0.417 ps
-Noise at XOUT alone            0.354 ps  0.367 ps  0.304 ps  0.333 ps
-Buffer's share (rss remainder) 0.310 ps  0.386 ps  0.316 ps  0.252 ps
+Whole estimate                 0.458 ps  0.515 ps  0.427 ps  0.411 ps
+Noise at XOUT alone            0.336 ps  0.339 ps  0.286 ps  0.325 ps
+Buffer's share (rss remainder) 0.311 ps  0.387 ps  0.316 ps  0.252 ps
 ============================== ========= ========= ========= =========
 
 The spectra at tt are shown below (the calibrated bench's noise.dat_xout and
-noise.dat, drawn by doc/plots.py). The shaded bands are the two integration
+noise.dat, drawn by doc/plots.py before the search froze code 11 at tt, and
+not drawn again). The shaded bands are the two integration
 bands.
 
 .. image:: img/noise_spectrum.png
@@ -1137,12 +1186,10 @@ bench in the CI run of section 6 are given below.
 Flow figure                        Value         Limit
 ================================== ============= =======
 Routing, antenna and final checks  0 violations  0
-Worst slack, slow corner           0.409 ns      >= 0
-Worst slack, fast corner           0.139 ns      >= 0
-Standard cells (fill excluded)     369
-Cell area                          5,015 um2
-Core area                          11,583 um2
-Die area, with the power ring      20,956 um2
+Worst slack, slow corner           0.358 ns      >= 0
+Worst slack, fast corner           0.115 ns      >= 0
+Standard cells (fill excluded)     358
+Die area, with the power ring      20,428 um2
 ================================== ============= =======
 
 The worst slack at both corners is a hold check. The fast corner's figure is
@@ -1195,7 +1242,7 @@ which the specification does not ask for, is listed in signoff/pending.
 - In the logic's testbench, a 1.8 ms envelope (a low-ESR crystal) searches
   two cases of four one code low, and the check period raises each, frozen
   at 8.89 and 11.91 ms (search_slow_envelope).
-- One whole CI run took CI_WALL minutes and CI_CPU CPU minutes on 8 cores,
+- One whole CI run took 62.0 minutes and 402 CPU minutes on 8 cores,
   against the 30 minutes and 200 CPU minutes aimed at (doc/cpu_time.rst,
   ci_time).
 - The programmable load-capacitor bank that the specification names as

@@ -95,8 +95,10 @@ The findings are listed below.
      - The search bench outgrows the CI budget.
      - medium
      - One transient per trial code with a ramped drive; windows guessed from
-       the previous trial; neighbour codes skipped in mismatch samples.
-     - CPU time table in doc/cpu_time.rst.
+       the previous trial. The neighbour codes are no longer run; only the
+       codes that the search steps through are swept.
+     - CPU time table in doc/cpu_time.rst; the budget is missed again since
+       each search measures its own trips (finding 30).
    * - 9
      - Crystal drive above 100 uW during the search.
      - low

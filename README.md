@@ -26,21 +26,21 @@ The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C)
 |---|---|---|---|
 | Negative resistance at 25 MHz, full code | 396 ohm | at least 250 ohm | `signoff sim signoff/nevtal.toml negres --corner tt` |
 | DAC smallest step at a major carry | 0.982 LSB | at least 0.5 LSB (project row) | same |
-| Frozen code, search bench (trials judged on its drive sweeps' up ramps, see below) | 13 | | `signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0` |
-| XOUT amplitude at the frozen code | 0.768 Vpp | 0.5 to 0.9 Vpp | same |
-| AMP_LO fall that the search meets, and the frozen amplitude above it | 0.638 Vpp, 20.3 % | | same |
-| Power, both rails | 0.448 mW | at most 2 mW (stretch 1 mW) | same |
-| Jitter, 12 kHz to 20 MHz, .noise estimate | 0.471 ps | at most 1 ps | same |
-| Crystal drive held in reset (code 15) | 45.1 uW | at most 100 uW (project row) | same |
-| XOUT amplitude, 8 mismatch samples | 0.762 to 0.778 Vpp | 0.5 to 0.9 Vpp | `signoff sim signoff/nevtal.toml calibrated --corner tt` |
+| Frozen code, search bench (trials judged as the logic meets them, see below) | 11 | | `signoff sim signoff/nevtal.toml calibrated --corner tt --samples 0` |
+| XOUT amplitude at the frozen code | 0.697 Vpp | 0.5 to 0.9 Vpp | same |
+| AMP_LO rise and fall at 0.3 mV/us, code 15's waveform, and the frozen amplitude above the fall | 0.653 and 0.641 Vpp, 8.7 % | | same |
+| AMP_LO hysteresis at XOUT, 0.3 mV/us | 1.88 % | 0.5 to 3 % (project row) | same |
+| AMP_LO and AMP_HI edges across their 0.3 mV/us windows | 2 and 2 | exactly 2 each (project rows) | same |
+| Power, both rails | 0.394 mW | at most 2 mW (stretch 1 mW) | same |
+| Jitter, 12 kHz to 20 MHz, .noise estimate | 0.458 ps | at most 1 ps | same |
+| Crystal drive held in reset (code 15) | 44.6 uW | at most 100 uW (project row) | same |
+| XOUT amplitude, 8 mismatch samples | 0.651 to 0.703 Vpp | 0.5 to 0.9 Vpp | `signoff sim signoff/nevtal.toml calibrated --corner tt` |
 | Duty cycle at XOUT 0.5 and 0.9 Vpp | 50.95 and 50.25 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt --samples 0` |
 | Duty cycle at 0.5 Vpp, 10 mismatch samples | 50.67 to 51.14 % | 45 to 55 % | `signoff sim signoff/nevtal.toml duty --corner tt` |
 | Buffer loop phase margin | 106.9 deg | at least 60 deg | `signoff sim signoff/nevtal.toml bufloop --corner tt` |
 | Buffer input settling after VDDD | 15.58 us | at most 20 us | `signoff sim signoff/nevtal.toml startup --corner tt` |
 | Core bias settling after VDDA, full code | 8.24 us | at most 1000 us | same |
 | Detector gain | 0.732 | at least 0.7 (project row) | `signoff sim signoff/nevtal.toml detector --corner tt` |
-| AMP_LO hysteresis at XOUT, 0.3 mV/us | 1.97 % | 0.5 to 3 % (project row) | same |
-| AMP_LO and AMP_HI edges across their 0.3 mV/us windows | 2 and 2 | exactly 2 each (project rows) | same |
 | Code steps, whole circuit with the logic | 2 | at least 1 | `signoff sim signoff/nevtal.toml system --corner tt` |
 | Clock, whole circuit | 24.989 MHz | 24.9 to 25.1 MHz | same |
 | Envelope growth at full code | 4.52 % | above 0.1 % (project row) | same |
@@ -48,15 +48,15 @@ The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C)
 | Model's steady amplitude against a transistor run of its own at that code | 3.53 % (0.691 and 0.716 Vpp) | at most 10 % | same |
 | Core model's rms current error at the fit codes 4, 16 and 31 | 0.88, 1.49 and 0.94 % | | same |
 | Logic testbench failures and unknown outputs | 0 and 0 | 0 | `signoff sim signoff/nevtal.toml rtl` |
-| Logic through the OpenROAD flow: violations, slack at slow and fast corners | 0, 0.409 ns, 0.139 ns | 0, at least 0, at least 0 | `signoff sim signoff/nevtal.toml flow` |
+| Logic through the OpenROAD flow: violations, slack at slow and fast corners | 0, 0.358 ns, 0.115 ns | 0, at least 0, at least 0 | `signoff sim signoff/nevtal.toml flow` |
 
-The search bench judges each trial by AMP_LO on its drive sweeps' up ramps, where AMP_LO rises 15 % above its rise at the search's rate at tt (0.745 against 0.645 Vpp on the detector bench). It therefore froze 13, where the model, which runs the logic itself, froze 12; a search at the crystal's rate can keep a lower code, down to an amplitude just above the fall that it meets (0.638 Vpp at tt). This is listed as open (calibrated_trial_judgement).
+The search bench judges each trial as the logic meets it. XOUT steps at once to the trial code's drive sweep at the motional current on which the code before ended, AMP_LO's state is carried over, and the envelope then meets AMP_LO's rise or fall at the search's rate on its way to the code's steady amplitude; after the fifth trial the check period raises a code whose AMP_LO stays low, as the logic does. Both trips come from the bench's own 0.3 mV/us windows on the detector cells, driven by code 15's own XOUT waveform. It froze 11, 12, 10 and 10 at tt, ss_hot, ss_cold and ff_cold (at ff_cold after one raise of the check period), where the logic on the core model froze 12, 12, 11 and 11, because the model's amplitude at a code and its fitted trips differ by a few per cent from the transistors'; the datasheet (section 6) gives each trial and the reason for each difference.
 
 Each drawn block also has its own configuration, signoff/xo_core.toml, signoff/idac.toml and signoff/clkbuf.toml, which ends SIGNOFF PASS: DRC with no error, LVS with a match, and one row on the extracted block (the core's negative resistance from a bench current, 317 ohm at ss_hot and 404 ohm at tt; the DAC's smallest step, 1.007 to 1.019 LSB; the buffer's duty cycle at 0.5 Vpp, 50.93 to 51.17 %).
 
-The CI run catches five planted faults, each a patch in tests/faults that signoff applies to a copy. In signoff/nevtal.toml: a core NMOS with one finger (negative resistance, after `make layout`), a reversed code bus (DAC step), the logic deciding from AMP_HI (logic testbench), and a detector sink drawn 0.64 um long, whose trips put the model's AMP_LO out of reach (power-up, 16 ms without VALID). In signoff/idac.toml, a DAC unit on the wrong bit line in the layout script fails LVS.
+The CI run catches five planted faults, each a patch in tests/faults that signoff applies to a copy. In signoff/nevtal.toml: a core NMOS with one finger (negative resistance, after `make layout`), a reversed code bus (DAC step), the logic deciding from AMP_HI (logic testbench), and a detector sink drawn 0.64 um long, whose trips put the model's AMP_LO out of reach (the power-up row at tt alone, powerup_typical, 16 ms without VALID). In signoff/idac.toml, a DAC unit on the wrong bit line in the layout script fails LVS.
 
-The figures at the other corners are in the datasheet, doc/datasheet.rst. Every item that is not met or not characterised yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst. One whole CI run took 48.7 minutes on 8 cores, over the 30 minutes aimed at, and is listed there as open (ci_time).
+The figures at the other corners are in the datasheet, doc/datasheet.rst. Every item that is not met or not characterised yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst. One whole CI run took 62.0 minutes and 402 CPU minutes on 8 cores, over the 30 minutes and 200 CPU minutes aimed at, and is listed there as open (ci_time).
 
 ## 2. Setting up and running
 
@@ -71,7 +71,7 @@ make sim
 
 `make model` compiles the Verilog-A core model with OpenVAF and builds the logic as a Verilator library for the model bench's d_cosim, and `make flow` runs the kit's stock OpenROAD flow on the logic (flow/run.py) and draws the routed block.
 
-Four recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml, `make model-records` runs power-up on the model at 15 and 25 ohm and with reset held, at tt and ss_cold (the 50 ohm runs are the model bench of the sign-off), and `make startup-noise` runs the whole circuit on transistors from circuit noise to the first decision (about two hours of one core). Their results are in doc/datasheet.rst (sections 7 and 10) and doc/crossings.rst. Each goes on after a missed row and fails at the end.
+Four recorded runs are too long for CI and are make targets: `make mismatch-corners` runs the search and the buffer with their fixed mismatch seeds at ss_cold and ff_cold, `make crossings` runs each block's shortest bench at the corner crossings of bench/crossings.toml, `make model-records` runs power-up on the model at 15 and 25 ohm and with reset held, at tt and ss_cold (the 50 ohm runs are the model bench of the sign-off), and `make startup-noise` runs the whole circuit on transistors from circuit noise to the first decision (about two hours of one core). Their results are in doc/datasheet.rst (sections 7 and 10) and doc/crossings.rst. Each goes on after a missed row and fails at the end. Only `make model-records` has been run since the search bench came to judge its trials at the search's rate and START gained its early end; the mismatch corners, the crossings and the start-up from noise give the earlier bench's and logic's results, and the datasheet says so.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It also needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, OpenVAF, the OpenROAD flow scripts under $FLOW_HOME, KLayout (the program for the layout scripts and its Python module for the rule check), Magic and Netgen for signoff's DRC, LVS and extraction, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, so the design is not signed off.
 

@@ -4,7 +4,7 @@
 
 **Cause.** The first windows of a ramp carry the end of the settling (XOUT's mean still moves, which lifts the peak-to-peak), and the core's self-bias lags a fast ramp by a few microseconds, so XOUT at a given motional current depends on how fast the drive moves: the first sweep ramped at about 96 uA/us, the second at 6 uA/us. Pooling windows of two such sweeps puts a step into XOUT against the drive.
 
-**Fix.** The judgement's table leaves out the first two windows of every sweep, and the first sweep of a code now reaches the motional current that the step needs past those windows, so a second sweep is run only where the first one misses by more. Neighbouring windows may still differ by up to 3 %, and a larger drop fails the run as a garbled sweep. The step's XOUT keeps an uncertainty of a few per cent from the ramp's speed, which matters only where it lands near a trip (at tt bit 0's step landed 0.2 mV above AMP_LO's rise); the datasheet says where it did.
+**Fix.** The judgement's table leaves out the first two windows of every sweep, and the first sweep of a code now reaches the motional current that the step needs past those windows, so a second sweep is run only where the first one misses by more. Neighbouring windows may still differ by up to 3 %, and a larger drop fails the run as a garbled sweep. The step's XOUT keeps an uncertainty of a few per cent from the ramp's speed, which matters only where it lands near a trip: at tt bit 0's step to code 10 landed 0.2 mV above AMP_LO's rise in a run with 7 us of settling, and the search froze 10, while in the CI run with 8 us it landed 5.4 mV below and the search froze 11 (datasheet section 6).
 
 **Seen again at full code.** In the next CI run the search at ff_cold stopped at code 31 with the same message. START's short sweep (a 4 us ramp about the drive at which AMP_LO's rise was expected, from code 15's XOUT per mA and a factor of 1.4) began above the rise there once its first windows were left out, and the second, narrower ramp that extended it disagreed with it by more than 3 %.
 

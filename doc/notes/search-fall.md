@@ -26,3 +26,5 @@ XOUT's shape is not the cause. At the fall on the slow runs its crest above its 
 With the comparator as it was, the new measurement gave 0.6426 Vpp at tt and 0.5667 Vpp at ss_cold, against 0.640 and 0.563 on the core's own slow runs above, which had about 1 mV/us. With the ripple filters (about 1 us) and the keeper now in the comparator it gives 0.6398 and 0.5639 Vpp, 0.4 and 0.5 % lower, while the fall on the 10 mV/us ramp moved from 0.620 to 0.593 Vpp at tt and from 0.545 to 0.506 Vpp at ss_cold. The filters' lag matters only on fast ramps.
 
 **Still open.** The bench judges each trial from the same up ramps, on which AMP_LO rises well above its rise at the search's rate, so a code whose steady amplitude lies between the two reads as failed. Before the ripple filters the gap was 8 to 13 %. With them the up ramps put the rise at 0.745 Vpp at tt and 0.714 Vpp at ss_cold (`signoff sim signoff/nevtal.toml calibrated --corner tt,ss_cold --samples 0`), against 0.645 and 0.570 Vpp on the detector bench's 0.3 mV/us window (`signoff sim signoff/nevtal.toml detector --corner tt,ss_hot,ss_cold,ff_cold`), 15 and 25 % higher, and the bench froze code 13 at tt (0.768 Vpp) and 12 at ss_cold (0.733 Vpp) where it froze 11 before. A search at the crystal's rate keeps every trial that began high and stays above the fall (0.639 and 0.564 Vpp there), so it can freeze lower, down to an amplitude just above the fall, which still lies above the 0.5 Vpp floor. Judging each trial as the logic does, from the rise and fall at the search's rate, needs a detector run of its own in every search, mismatch samples included; it is listed in signoff/pending (calibrated_trial_judgement).
+
+**Closed.** The search bench now judges each trial from AMP_LO's rise and fall at the search's rate, measured in its own slow windows on the detector cells (doc/notes/search-trip-windows.md), and no longer from the up ramps; calibrated_trial_judgement has left signoff/pending.

@@ -291,16 +291,14 @@ def code_sweep(code, sweeps, state=None):
     return search.CodeSweep(code, table[:, 7], table[:, 2], *steady)
 
 
-def extend(code, sweeps, drive, env, workdir, vddd):
-    """One more sweep of a code from the edge of its sweeps out past a drive
-    current that they miss."""
-    table = np.concatenate([found[FIRST_WINDOWS:] for _, found in sweeps])
-    reached = table[:, 7]
-    if drive < reached.min():
-        span = (0.9 * drive, 1.02 * reached.min())
+def extend(found, sweeps, drive, env, workdir, vddd):
+    """One more sweep of a code, added to its sweeps, from the edge of its
+    table (found) out past a drive current that the table misses."""
+    if drive < found.drive[0]:
+        span = (0.9 * drive, 1.02 * found.drive[0])
     else:
-        span = (0.98 * reached.max(), 1.1 * drive)
-    sweep(code, *span, env, workdir, vddd, sweeps)
+        span = (0.98 * found.drive[-1], 1.1 * drive)
+    sweep(found.code, *span, env, workdir, vddd, sweeps)
 
 
 def xout_shape(state):
@@ -562,8 +560,7 @@ def main():
             found = code_sweep(code, swept[code])
             if found.covers_level(level):
                 return found
-            ratio = found.xout / found.drive
-            drive = level / ratio[0 if level < found.xout[0] else -1]
+            drive = found.drive_estimate(level)
         raise BenchError(f"code {code}: short ramps do not reach {level:.4f} "
                          f"Vpp after {ATTEMPTS} runs")
 
@@ -580,10 +577,10 @@ def main():
         for _ in range(ATTEMPTS):
             found = code_sweep(code, swept[code], results.get(code))
             if level is not None and not found.covers_level(level):
-                ratio = (found.xout / found.drive)[0 if level < found.xout[0] else -1]
-                extend(code, swept[code], level / ratio, env, workdir, vddd)
+                extend(found, swept[code], found.drive_estimate(level), env,
+                       workdir, vddd)
             elif drive is not None and not found.covers_drive(drive):
-                extend(code, swept[code], drive, env, workdir, vddd)
+                extend(found, swept[code], drive, env, workdir, vddd)
             else:
                 return found
         raise BenchError(f"code {code}: sweeps do not reach the motional "

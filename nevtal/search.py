@@ -81,6 +81,12 @@ class CodeSweep:
         return float(np.interp(level, self.xout[self._by_level],
                                self.drive[self._by_level]))
 
+    def drive_estimate(self, level):
+        """Drive for a level beyond the sweep, from XOUT per drive at the
+        sweep's nearer end."""
+        end = 0 if level < self.xout[0] else -1
+        return level * self.drive[end] / self.xout[end]
+
     def steady(self):
         if self.steady_pp is None:
             raise ValueError(f"code {self.code}: not swept to its steady state")

@@ -184,3 +184,10 @@ def test_small_dip_between_sweeps_is_kept():
     xout = np.array([0.60, 0.66, 0.655, 0.72])
     sweep = search.CodeSweep(12, axis, xout, 0.65, 1.1e-3)
     assert sweep.drive_at(0.69) == pytest.approx(1.15e-3, rel=0.01)
+
+
+def test_drive_estimate_beyond_either_end():
+    axis = np.array([1.0, 1.5, 2.0]) * 1e-3
+    sweep = search.CodeSweep(12, axis, np.array([0.60, 0.80, 0.96]))
+    assert sweep.drive_estimate(0.30) == pytest.approx(0.5e-3)
+    assert sweep.drive_estimate(1.20) == pytest.approx(2.5e-3)

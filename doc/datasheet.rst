@@ -179,12 +179,15 @@ which is 2000 cycles until AMP_LO has been seen high in FROZEN or the code
 has been raised. That check period raises a code whose steady amplitude lies
 inside AMP_LO's hysteresis, which the search keeps while the envelope falls
 from the trial above but which cannot raise AMP_LO again
-(doc/notes/hysteresis-band-freeze.md). A third period of AMP_LO low means
-that the oscillation is lost: VALID is deasserted, about 24 ms after the
+(doc/notes/hysteresis-band-freeze.md). A third period of AMP_LO low is
+taken as a lost oscillation: VALID is deasserted, about 24 ms after the
 amplitude flag fell, and calibration restarts from START at code 31, with
 FAIL raised if the flag has not returned within a further 8.2 ms. A supply
 that returns later therefore gets a fresh search and never meets a code
-raised without bound. The power-up time is taken at the last change of
+raised without bound. The two raises cover a drift of up to two codes after
+the freeze. A larger drift, as when a fast die calibrated at -40 C and
+3.63 V warms to 105 C, also deasserts VALID and reruns the search while CLK
+keeps running. The power-up time is taken at the last change of
 CODE while VALID is high, not at the rise of VALID.
 
 The crystal drive during calibration comes from the model runs of section 9.
@@ -448,6 +451,10 @@ motional current's power in 50 ohm at the steady amplitude.
      - >= 0.1 %
      - system
      - extracted
+
+The whole-circuit transient's 0.5 ns steps lower the frequency of the
+crystal's resonance, so the clock row shows only that CLK runs near 25 MHz.
+The oscillation frequency is set by the crystal at its 8 pF load (section 4).
 
 The search bench (bench/calibrated.py) runs the logic's search on the
 transistor circuit and judges each trial as the logic meets it

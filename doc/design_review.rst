@@ -194,6 +194,8 @@ The findings are listed below.
      - medium
      - The watchdog raises the code by one after each 8000 cycles of AMP_LO
        low and leaves VALID high, at most twice above the searched result.
+       The two raises cover a drift of two codes; a larger one still
+       deasserts VALID.
      - Icarus drift cases in rtl/tb_nevtal_cal.sv (rtl bench, logic_bench
        row): a sag of 0.88 after the freeze at code 12 ends at code 14 with
        VALID never falling.

@@ -206,9 +206,10 @@ module nevtal_cal (
                     end
                 end
 
-                // Watchdog for a code frozen low or a later drift. A third low
-                // period means the oscillation is lost, and the search restarts
-                // to avoid climbing to a code that overdrives a returning crystal.
+                // Watchdog for a code frozen low or a later drift of up to two
+                // codes. A third low period is taken as a lost oscillation, and
+                // the search restarts rather than climb to a code that
+                // overdrives a returning crystal.
                 FROZEN: begin
                     if (amp_lo) begin
                         count     <= '0;

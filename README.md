@@ -42,7 +42,7 @@ The table below gives the figures at the typical corner (tt: 3.3 V, 1.2 V, 27 C)
 | Core bias settling after VDDA, full code | 8.24 us | at most 1000 us | same |
 | Detector gain | 0.732 | at least 0.7 (project row) | `signoff sim signoff/nevtal.toml detector --corner tt` |
 | Code steps, whole circuit with the logic | 2 | at least 1 | `signoff sim signoff/nevtal.toml system --corner tt` |
-| Clock, whole circuit | 24.989 MHz | 24.9 to 25.1 MHz | same |
+| Clock, whole circuit | 24.989 MHz (lowered by the transient's 0.5 ns steps, see the datasheet) | 24.9 to 25.1 MHz | same |
 | Envelope growth at full code | 4.52 % | above 0.1 % (project row) | same |
 | Power-up to the frozen code, core model | 7.28 ms (code 12) | at most 15 ms, and 10 ms (project row) | `signoff sim signoff/nevtal.toml model --corner tt` |
 | Model's steady amplitude against a transistor run of its own at that code | 3.53 % (0.691 and 0.716 Vpp) | at most 10 % | same |

@@ -519,6 +519,21 @@ each gave:
   which a model record then moved by 1.3 %, so none was kept;
 - the search bench's detector runs take 3 ns steps (within 0.003 %).
 
+A second whole run, on commit eea0249, whose sources differ from 66a6463's
+in documents, one comment of the logic and two changes to the search
+bench's code that left its trials at tt the same (79eb7ac and 7a8f03a),
+with the same decks, ended SIGNOFF PASS on all
+four configurations, and the table of the datasheet's section 6, printed
+again by doc/tables.py from its folders, was the same line for line. It
+took 37.4 minutes of wall time and 220 minutes of user CPU time (13,179 s,
+system 158 s, from ``/usr/bin/time -v``): spec check 1,840 s and planted
+faults 328 s. Each bench ran 1.5 to 1.9 times as fast as in the run above:
+the calibrated bench took 558 to 658 s a corner and 474 to 492 s a mismatch
+sample (6,265 s in all, 104 CPU minutes), the whole circuit 511 to 613 s,
+the model 379 to 398 s, the detector 213 to 225 s and each duty run 86 to
+102 s. It still misses both bounds, 220 against 200 CPU minutes and 37.4
+against 30 minutes.
+
 Search bench settings
 ---------------------
 

@@ -1249,8 +1249,8 @@ which the specification does not ask for, is listed in signoff/pending.
 - In the logic's testbench, a 1.8 ms envelope (a low-ESR crystal) searches
   two cases of four one code low, and the check period raises each, frozen
   at 8.89 and 11.91 ms (search_slow_envelope).
-- One whole CI run took 62.0 minutes and 402 CPU minutes on 8 cores,
-  against the 30 minutes and 200 CPU minutes aimed at (doc/cpu_time.rst,
-  ci_time).
+- A whole CI run on commit eea0249 took 37.4 minutes and 220 CPU minutes
+  on 8 cores, against the 30 minutes and 200 CPU minutes aimed at
+  (doc/cpu_time.rst, ci_time).
 - The programmable load-capacitor bank that the specification names as
   later work is not built (cload_bank).

@@ -56,7 +56,7 @@ Each drawn block also has its own configuration, signoff/xo_core.toml, signoff/i
 
 The CI run catches five planted faults, each a patch in tests/faults that signoff applies to a copy. In signoff/nevtal.toml: a core NMOS with one finger (negative resistance, after `make layout`), a reversed code bus (DAC step), the logic deciding from AMP_HI (logic testbench), and a detector sink drawn 0.64 um long, whose trips put the model's AMP_LO out of reach (the power-up row at tt alone, powerup_typical, 16 ms without VALID). In signoff/idac.toml, a DAC unit on the wrong bit line in the layout script fails LVS.
 
-The figures at the other corners are in the datasheet, doc/datasheet.rst. Every item that is not met or not characterised yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst. One whole CI run took 62.0 minutes and 402 CPU minutes on 8 cores, over the 30 minutes and 200 CPU minutes aimed at, and is listed there as open (ci_time).
+The figures at the other corners are in the datasheet, doc/datasheet.rst. Every item that is not met or not characterised yet is in `signoff/pending`, and the CPU time of each bench is in doc/cpu_time.rst. A whole CI run on commit eea0249 took 37.4 minutes and 220 CPU minutes on 8 cores, over the 30 minutes and 200 CPU minutes aimed at, and is listed there as open (ci_time).
 
 ## 2. Setting up and running
 

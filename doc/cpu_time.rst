@@ -527,7 +527,7 @@ four configurations, and the table of the datasheet's section 6, printed
 again by doc/tables.py from its folders, was the same line for line. It
 took 37.4 minutes of wall time and 220 minutes of user CPU time (13,179 s,
 system 158 s, from ``/usr/bin/time -v``): spec check 1,840 s and planted
-faults 328 s. Each bench ran 1.5 to 1.9 times as fast as in the run above:
+faults 328 s. Each bench ran 1.4 to 2.0 times as fast as in the run above:
 the calibrated bench took 558 to 658 s a corner and 474 to 492 s a mismatch
 sample (6,265 s in all, 104 CPU minutes), the whole circuit 511 to 613 s,
 the model 379 to 398 s, the detector 213 to 225 s and each duty run 86 to
